@@ -1,0 +1,41 @@
+KAODS core: driver, T1, doubler and output network driven at 12.0625 GHz
+
+.include $ROOT/cells/top/kaods_coils.spice
+.include $ROOT/cells/top/kaods_outnet.spice
+
+.param fdrive=12.0625g
+* drive steps from 0.4 to 0.8 V differential peak at the tank at 16 ns (exactly 193 cycles)
+.param src_lo=1.33 src_hi=2.80 tstep=16n
+
+* supplies: the core and its output network on their own source for pdc
+Vdd vcc 0 {vdd}
+Vcore vcore 0 {vdd}
+
+* reference current, sourced into ref
+Iref vcc ref 100u
+Rref vcc ref 1meg
+
+* VCO tank stand-in: L_vco with its Q 10, the tank capacitance, and a
+* differential source behind 900 ohm a side
+Xlvco tp tn vcc kaods_lvco
+Ctank tp tn 200f
+Vsp1 sp1 vcc dc 0 sin(0 {src_lo/2} {fdrive})
+Vsp2 sp sp1 dc 0 sin(0 {(src_hi-src_lo)/2} {fdrive} {tstep})
+Vsn1 sn1 vcc dc 0 sin(0 {-src_lo/2} {fdrive})
+Vsn2 sn sn1 dc 0 sin(0 {-(src_hi-src_lo)/2} {fdrive} {tstep})
+Rsp sp tp 900
+Rsn sn tn 900
+
+* device under test
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref vcore 0 kaods_core
+Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
+Xout out rfout vcore 0 kaods_outnet
+Rload rfout 0 50
+
+.control
+set num_threads=1
+save v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
+tran 0.5p 32n 0 1p
+write core.raw v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
+.endc
+.end

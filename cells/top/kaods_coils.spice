@@ -1,0 +1,39 @@
+* KAODS lumped coils and transformer, Q 10 at the design frequency
+
+* L_vco: 0.8 nH differential, centre tap to vcc, Q 10 at 12.06 GHz
+.subckt kaods_lvco tp tn ct
+.param lhalf=0.4n q=10 f0=12.06g
+L1 tp a {lhalf}
+R1 a ct {6.283185307*f0*lhalf/q}
+L2 tn b {lhalf}
+R2 b ct {6.283185307*f0*lhalf/q}
+.ends kaods_lvco
+
+* T1: driver to doubler, 1:1, centre taps on both windings, Q 10 at 12.06 GHz
+* Each half is 0.6 nH. Halves of a winding couple at 0.5 and the windings at 0.7,
+* so each winding is 1.8 nH differential.
+.subckt kaods_t1 p1 p2 pct s1 s2 sct
+.param lhalf=0.6n kw=0.5 km=0.7 q=10 f0=12.06g
+.param rhalf={6.2831853*f0*lhalf*(1+kw)/q}
+Lp1 p1 xp1 {lhalf}
+Rp1 xp1 pct {rhalf}
+Lp2 pct xp2 {lhalf}
+Rp2 xp2 p2 {rhalf}
+Ls1 s1 xs1 {lhalf}
+Rs1 xs1 sct {rhalf}
+Ls2 sct xs2 {lhalf}
+Rs2 xs2 s2 {rhalf}
+Kp Lp1 Lp2 {kw}
+Ks Ls1 Ls2 {kw}
+K11 Lp1 Ls1 {km}
+K22 Lp2 Ls2 {km}
+K12 Lp1 Ls2 {km*kw}
+K21 Lp2 Ls1 {km*kw}
+.ends kaods_t1
+
+* L_out: shunt coil at the doubler collectors, Q 10 at 24.125 GHz
+.subckt kaods_lout a b
+.param l=0.31n q=10 f0=24.125g
+L1 a x {l}
+R1 x b {6.2831853*f0*l/q}
+.ends kaods_lout

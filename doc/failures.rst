@@ -1,0 +1,80 @@
+Design failures
+===============
+
+Each failure met while the first chain was built, with its cause and the fix
+that went in. Figures are from schematic runs of ``signoff sim``.
+
+Comparator
+----------
+
+Textbook StrongARM too slow at ss_cold
+    With the PMOS cross-coupled pair stacked on the input pair, regeneration
+    took 400 to 600 ps at ss_cold, because VTN + \|VTP\| is close to the 1.08 V
+    rail. The PMOS cross-coupled pair was removed: the input pair now feeds
+    o1 and o2 straight into a wide NMOS regenerative pair, and q comes from the
+    NAND SR latch through plain set and reset inverters.
+
+Losing side held high at tt
+    With a 4 um NMOS pair the strong input pair kept the losing node above the
+    inverter threshold, so q only moved at reset. The NMOS pair was widened to
+    12 um.
+
+Comparator evaluating at time zero
+    The clock source started low, so the operating point was a metastable
+    evaluation. Every deck now starts the clock high (reset) and sets
+    ``.ic v(q)=0`` where the latch is simulated alone.
+
+Kickback on the detector hold capacitors (open)
+    The comparator puts about 20 mV of common-mode kick on vdet and vrep while
+    it evaluates, and about 6 mV that depends on its last decision. That acts
+    as hysteresis at the threshold. It is listed in signoff/pending with the
+    comparator's decision time.
+
+Driver and doubler
+------------------
+
+Driver oscillation near 15 GHz
+    With 120 fF input caps and a 3 mA tail (and again with 90 fF and 4 mA) the
+    core bench showed a spur at -7 to -8.5 dBc, fund_rej fell to 40 dB and
+    quiet gave -0.6 dB. The driver oscillated between its tuned input and T1.
+    The input caps were cut to 60 fF.
+
+Collector peak above 1.6 V at ff_cold
+    With a 10 to 60 ohm feed to L_out the doubler collector-emitter peak reached
+    1.72 to 1.90 V. A 100 ohm feed resistor, bypassed, lets the doubler's own DC
+    current pull the collector DC down at high drive, which gives 1.55 V.
+
+Output network loss
+    A 0.6 pF feed bypass left 1.6 to 2.0 dB of loss, because its reactance sits
+    in series with L_out. A 1.2 pF bypass gives 1.0 to 1.3 dB.
+
+Undriven oscillation at 39.6 GHz, ff_cold
+    After the bypass grew, the driver collectors resonated with the
+    common-mode inductance of T1 (quiet decay 11.8 dB, ringing growing by
+    3 dB every 0.25 ns). 18 ohm base resistors in the driver damp it.
+
+Doubler drive flatness (unmet, three attempts)
+    The driver should hold the doubler drive within 1 dB over VCO amplitudes
+    of 0.4 to 0.8 V. Input caps of 30 fF gave 2.7 dB at tt, 60 fF gives 1.6 to
+    2.4 dB over the corners, and 90 or 120 fF oscillated. The best figure is
+    1.6 to 2.4 dB. The feed limiter keeps pout within 0.8 to 1.8 dB between the
+    two drives, so the locked rows hold.
+
+Benches
+-------
+
+Clock read at twice its rate
+    An adc_bridge with in_low below in_high has an unknown band between the
+    two, and Verilog takes both 0 to x and x to 1 as rising edges, so the search
+    ran on a 2 GHz clock and finished in 16 ns. The bridges now switch at one
+    level, vdd/2.
+
+Band sweep after the search
+    Icarus co-simulation can't be run twice in one ngspice session, so a second
+    ``tran`` on the chain circuit stopped at its first time point. The chain
+    deck now loads a copy of itself without the logic (the searched code held
+    through the same standard cells) as a second circuit for the band sweep.
+
+Restart kick swamped by the ring-down
+    With 3 ns of power-down the tank had only decayed to 0.3 mV, and the VCO
+    restarted from that before the restart kick. Power-down now lasts 10 ns.

@@ -1,0 +1,1 @@
+"""KAODS measurements, sizing tables and behavioural model."""

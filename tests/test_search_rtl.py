@@ -1,0 +1,67 @@
+"""Icarus bench of the search logic over every outcome, and its reset test."""
+
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+RTL = ROOT / "rtl" / "kaods_search.sv"
+BENCH = ROOT / "tests" / "cases" / "search_tb.sv"
+
+
+def figures(text):
+    return {name: float(value) for name, value in re.findall(r"^(\w+) = ([-+0-9.eE]+)\s*$", text, re.M)}
+
+
+@pytest.fixture(scope="module")
+def bench_log(tmp_path_factory):
+    build = tmp_path_factory.mktemp("search_rtl")
+    image = build / "search_tb.vvp"
+    subprocess.run(["iverilog", "-g2012", "-Wall", "-o", str(image), str(RTL), str(BENCH)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert run.returncode == 0, run.stderr
+    return run.stdout
+
+
+def test_every_outcome_passes(bench_log):
+    found = figures(bench_log)
+    assert "failures" in found, bench_log
+    assert found["failures"] == 0, bench_log
+
+
+def test_outputs_known_after_reset(bench_log):
+    found = figures(bench_log)
+    assert found.get("unknown_outputs") == 0, bench_log
+
+
+def test_done_within_42_cycles(bench_log):
+    found = figures(bench_log)
+    assert 30.0 < found["search_ns"] <= 42.0
+
+
+def test_bench_catches_missing_margin_code(tmp_path):
+    # a search that keeps the lowest clearing code, without the extra code, must fail
+    broken = tmp_path / "kaods_search.sv"
+    text = RTL.read_text()
+    assert "4'(low_next + 5'd1)" in text
+    broken.write_text(text.replace("4'(low_next + 5'd1)", "4'(low_next)"))
+    image = tmp_path / "broken.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(broken), str(BENCH)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert figures(run.stdout)["failures"] > 0
+
+
+def test_bench_catches_unreset_code(tmp_path):
+    broken = tmp_path / "kaods_search.sv"
+    text = RTL.read_text()
+    assert "            code    <= 4'd15;\n" in text
+    broken.write_text(text.replace("            code    <= 4'd15;\n", ""))
+    image = tmp_path / "broken.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(broken), str(BENCH)],
+                   check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    assert figures(run.stdout)["unknown_outputs"] > 0
