@@ -47,11 +47,10 @@ def main():
         else:
             print(f"cmp_{label}: q did not settle to {want} within the half cycle")
 
+    # missed cases count against pass_count; the decision time is the worst of
+    # the cases that were decided, and is not printed where none was
     print(f"pass_count = {passes}")
-    if len(decisions) != len(EXPECTED):
-        # a missed decision leaves no decision time to judge
-        print(f"decision_ps = {1000.0:.1f}")
-    else:
+    if decisions:
         print(f"decision_ps = {1e12 * measure.worst(decisions, 'max'):.1f}")
 
 

@@ -2,47 +2,69 @@
 
 .subckt kaods_cmp inp inn clk q vcc gnd
 
-* tail, on while clk is low
-XM1 tail clk vcc vcc sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* input stage tail, on while clk is low
+XM1 tail clk vcc vcc sg13_lv_pmos w=24u l=0.13u ng=12 as=5.16p ad=4.56p ps=33.16u pd=28.56u
 
 * input pair
-* Short L for speed at ss_cold, where 0.5 V common mode leaves |VGS| near 0.55 V against a
-* 0.52 V threshold (lv_pmos.csv, ss_cold, L 0.13, 1 uA/um). The kit's 2 nm length draw then
-* dominates the offset (about 4 mV sigma at tt, above the 2.2 mV*um Vt term).
-* Wells are tied to the tail node to take the body effect off the threshold.
-XM2 o1 inp tail tail sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
-XM3 o2 inn tail tail sg13_lv_pmos w=32u l=0.13u ng=16 as=6.68p ad=6.08p ps=42.68u pd=38.08u
+* Six units a side, each its own instance, because the kit draws the 2 nm length error
+* once per instance and a single wide device keeps the whole of it. L 0.2 cuts the
+* length term against L 0.13 at the same current per um (lv_pmos.csv, ss_cold,
+* about 2 uA/um at |VGS| 0.55 V for both L 0.13 and 0.26).
+XM2 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM3 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM4 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM5 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM6 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM7 o1 inp tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM8 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM9 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM10 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM11 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM12 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+XM13 o2 inn tail well sg13_lv_pmos w=4u l=0.2u ng=2 as=1.36p ad=0.76p ps=9.36u pd=4.76u
+
+* well bias of the input pair
+* The input pair's well is held at 0.59 vcc, which forward-biases it about 0.4 V against
+* the tail. At ss_cold and 0.5 V common mode the pair has only 0.55 V of |VGS|, and the
+* lower threshold more than doubles its current there.
+XR1 vcc well gnd rhigh w=0.5u l=7u
+XR2 well gnd gnd rhigh w=0.5u l=10u
+XC1 well gnd cap_cmim w=10u l=10u
 
 * regenerative pair
 * The PMOS cross-coupled pair of the textbook StrongARM is left out. At ss_cold
 * VTN + |VTP| is close to the 1.08 V rail and the stacked latch regenerated in over
-* 400 ps, so the input pair feeds o1 and o2 directly and this pair must be wide enough
-* to pull the losing side below the inverter threshold at tt.
-XM4 o1 o2 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
-XM5 o2 o1 gnd gnd sg13_lv_nmos w=12u l=0.13u ng=6 as=2.88p ad=2.28p ps=18.88u pd=14.28u
+* 400 ps, so the input pair feeds o1 and o2 directly. Two units a device for matching,
+* kept small because their gates load o1 and o2.
+XM14 o1 o2 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM15 o1 o2 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM16 o2 o1 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM17 o2 o1 gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 
 * reset to ground while clk is high
-XM6 o1 clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM7 o2 clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM18 o1 clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM19 o2 clk gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * set and reset inverters
-XM8 set_n o2 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM9 set_n o2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM10 reset_n o1 vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM11 reset_n o1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+* Equal sizes put the threshold a little lower than a 2:1 inverter, so the winning side
+* trips earlier. It must stay above the point where o1 and o2 part (about 0.6 V at ss_cold).
+XM20 set_n o2 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM21 set_n o2 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM22 reset_n o1 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM23 reset_n o1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NAND SR latch, q taken straight from it
-XM12 q set_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM13 q latch_qb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM14 q set_n stack_q gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM15 stack_q latch_qb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM16 latch_qb reset_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM17 latch_qb q vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM18 latch_qb reset_n stack_qb gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM19 stack_qb q gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM24 q set_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM25 q qb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM26 q set_n stack_q gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM27 stack_q qb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM28 qb reset_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM29 qb q vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
+XM30 qb reset_n stack_qb gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM31 stack_qb q gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 
 * estimated wire loads, removed once drawn
-Cw1 tail gnd 6f
+Cw1 tail gnd 8f
 Cw2 o1 gnd 3f
 Cw3 o2 gnd 3f
 Cw4 inp gnd 4f
@@ -51,6 +73,7 @@ Cw6 clk gnd 5f
 Cw7 set_n gnd 2f
 Cw8 reset_n gnd 2f
 Cw9 q gnd 3f
-Cw10 latch_qb gnd 3f
+Cw10 qb gnd 3f
+Cw11 well gnd 4f
 
 .ends kaods_cmp

@@ -24,6 +24,26 @@ Comparator evaluating at time zero
     evaluation. Every deck now starts the clock high (reset) and sets
     ``.ic v(q)=0`` where the latch is simulated alone.
 
+Decision time at ss_cold (open, five attempts)
+    The comparator's budget is 300 ps from the falling clock edge at ss_cold,
+    at common modes of 0.3 and 0.5 V. The first cell decided only 5 of the 8
+    cases there (worst decided case 472.6 ps). Forward-biasing the input pair's
+    well by about 0.4 V against its tail, to lower the threshold at 0.5 V common
+    mode, gave 7 of 8 at 447.6 ps. A two-stage comparator with a clocked latch
+    decided on coupling with the wrong sign (2 of 8), and one with an unclocked
+    NAND latch lost the 5 mV cases because the first stage saturated (6 of 8).
+    Driving q straight from o1 with a keeper reached 336 to 387 ps at ss_cold
+    but glitched q at tt and ff_cold, where o1 and o2 both rise to about 65% of
+    vcc before they part. Smaller regenerative devices (2 x 3 um) load o1 and o2
+    less. The cell that went in decides all 8 cases at every corner, worst
+    461.9 ps at ss_cold. In the chain the detector sits near 0.31 V at ss_cold,
+    where the worst case is 322.8 ps.
+
+Input offset
+    One 32 um input device a side kept the kit's whole per-instance length draw,
+    about 4.3 mV sigma at tt. Six separate 4 um, L 0.2 um devices a side average
+    it. The new offset has not been measured with mismatch yet.
+
 Kickback on the detector hold capacitors (open)
     The comparator puts about 20 mV of common-mode kick on vdet and vrep while
     it evaluates, and about 6 mV that depends on its last decision. That acts
