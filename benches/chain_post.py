@@ -10,11 +10,11 @@ from kaods import measure, raw, spectrum  # noqa: E402
 
 EN_AT = 3.2e-9
 PD_AT = 58.2e-9
-PD_RELEASE = 68.2e-9
-KICK_AT = 70.7e-9
-KICK_SIZE = 1e-3
+PD_RELEASE = 63.2e-9
+KICK_AT = 0.3e-9
+FINAL_FROM = 3.7e-9
 SETTLE_AFTER_DONE = 4e-9
-BAND_STARTS = [2.5e-9 + 1.2e-9 * k for k in range(8)] + [13.6e-9 + 1.2e-9 * k for k in range(8)]
+BAND_STARTS = [4.5e-9 + 1.2e-9 * k for k in range(8)] + [15.6e-9 + 1.2e-9 * k for k in range(8)]
 BAND_SETTLE = 0.45e-9
 BAND_LENGTH = 1.2e-9
 BAND_EDGES = (24.00e9, 24.25e9)
@@ -55,15 +55,12 @@ def search_figures(run):
     inside = (t >= start) & (t <= PD_AT)
     power = np.trapezoid(run["v(vcc)"][inside] * -run["i(vsup)"][inside], t[inside]) / (t[inside][-1] - t[inside][0])
 
-    # restart: the tail current (both emitters of the pair) against its value
-    # before power-down, then start-up from the kick
+    # restart after power-down: the tail current (both emitters of the pair)
+    # against its value before, and the tank back at 90% of its amplitude
     tail = -(run["i(@q.xtop.xvco.xq1.qnpn13g2[ie])"] + run["i(@q.xtop.xvco.xq2.qnpn13g2[ie])"])
     steady = cycle_average(t, tail, 1 / f_vco, np.array([PD_AT - 0.2e-9]))[0]
     wake = wake_time(t, tail, steady, 1 / f_vco)
-    quiet = np.max(np.abs(diff[(t >= PD_RELEASE) & (t < KICK_AT)]))
-    startup = None
-    if wake is not None and wake < KICK_AT - PD_RELEASE and quiet < KICK_SIZE / 2:
-        startup = measure.startup_time(t, diff, KICK_AT, amplitude)
+    restart = measure.startup_time(t, diff, PD_RELEASE, amplitude)
 
     return {
         "search_ns": (done_time - en_time) * 1e9,
@@ -73,8 +70,8 @@ def search_figures(run):
         "f_out_ghz": 2 * f_vco / 1e9,
         "pout_dbm": pout,
         "pdc_mw": power * 1e3,
-        "restart_swing_mv": quiet * 1e3,
-    }, wake, startup
+        "restart_ns": restart * 1e9,
+    }, wake
 
 
 def cycle_average(t, signal, period, at):
@@ -98,16 +95,23 @@ def wake_time(t, tail, steady, period):
 def band_figures(run):
     t = run.time
     diff = run["v(tp)"] - run["v(tn)"]
+
+    # start-up from the kick, with the tail settled from the operating point, at
+    # the searched code, band and tune; final is the amplitude just before the sweep
+    final = measure.peak_amplitude(t, diff, FINAL_FROM, BAND_STARTS[0])
+    figures = {"startup_ns": measure.startup_time(t, diff, KICK_AT, final) * 1e9,
+               "startup_final_v": final}
+
     low = []
     high = []
     for index, start in enumerate(BAND_STARTS):
         f_out = 2 * measure.frequency(t, diff, start + BAND_SETTLE, start + BAND_LENGTH)
         (low if index < 8 else high).append(f_out)
     margins = []
-    for band, (f_low, f_high) in enumerate(zip(low, high)):
+    for f_low, f_high in zip(low, high):
         bottom, top = min(f_low, f_high), max(f_low, f_high)
         margins.append(min(BAND_EDGES[0] - bottom, top - BAND_EDGES[1]))
-    figures = {f"band{band}_ghz_at_0v2": f / 1e9 for band, f in enumerate(low)}
+    figures.update({f"band{band}_ghz_at_0v2": f / 1e9 for band, f in enumerate(low)})
     figures.update({f"band{band}_ghz_at_0v9": f / 1e9 for band, f in enumerate(high)})
     best = measure.worst_index(margins, "max")
     figures["band_best"] = best
@@ -117,18 +121,15 @@ def band_figures(run):
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
-    figures, wake, startup = search_figures(raw.read(os.path.join(folder, "chain_search.raw")))
-    # start-up counts only from a settled tail and a tank quieter than the kick;
-    # otherwise no startup_ns is printed and its row stays unmeasured
+    figures, wake = search_figures(raw.read(os.path.join(folder, "chain_search.raw")))
+    # a tail that never settles within the run leaves wake_ns unprinted
     if wake is not None:
         figures["wake_ns"] = wake * 1e9
-    if startup is not None:
-        figures["startup_ns"] = startup * 1e9
     figures.update(band_figures(raw.read(os.path.join(folder, "chain_band.raw"))))
     for name, value in figures.items():
         if not np.isfinite(value):
             raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+        print(f"{name} = {value:.9g}")
 
 
 if __name__ == "__main__":

@@ -1,7 +1,8 @@
 KAODS VCO: tank, band bank, tail DAC and bias, code sweep, start-up and band table
 
 .include $ROOT/cells/top/kaods_coils.spice
-.include /opt/pdk/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
+.include $ROOT/cells/top/kaods_outnet.spice
+.include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * first transient (ns): code 0 with a kick at 0.1, codes 1 to 15 from 8, 3 ns each,
 * power-down at 53 with code 8, release at 55
@@ -13,6 +14,7 @@ KAODS VCO: tank, band bank, tail DAC and bias, code sweep, start-up and band tab
 * supply and reference current
 Vcc vcc 0 {vdd}
 Iref vcc iref 50u
+Rrefp vcc iref 1meg
 
 * blocks under test
 Xbias iref ref_tail ref_det ref_core vvar vcc 0 kaods_bias
@@ -21,21 +23,20 @@ Xvco tp tn tail vtune_in vvar vcc 0 kaods_vco
 Xband tp tn b0 b1 b2 vcc 0 kaods_band
 Xlvco tp tn vcc kaods_lvco
 
-* detector and core references land in diodes as their own blocks would take them
-XMDD ref_det ref_det 0 0 sg13_lv_nmos w=8u l=1u ng=2 as=1.88p ad=1.52p ps=14.08u pd=9.52u
-XMDC ref_core ref_core 0 0 sg13_lv_nmos w=20u l=1u ng=4 as=4.3p ad=3.8p ps=27.1u pd=21.52u
-
-* detector input, about 25 fF a side
-XCDP tp 0 cap_cmim w=4.08u l=4.08u
-XCDN tn 0 cap_cmim w=4.08u l=4.08u
-
-* driver input, about 40 fF and 2 kohm a side behind a 1 pF block
-XCKP tp dp cap_cmim w=25.8u l=25.8u
-XCKN tn dn cap_cmim w=25.8u l=25.8u
-XCLP dp 0 cap_cmim w=5.16u l=5.16u
-XCLN dn 0 cap_cmim w=5.16u l=5.16u
-XRLP dp 0 0 rppd w=1u l=7.3u
-XRLN dn 0 0 rppd w=1u l=7.3u
+* the VCO's own loads: detector and comparator at the bench threshold, driver,
+* T1, doubler and output network into 50 ohm
+Xdet tp tn thr_p thr_n vdet vrep ref_det vcc 0 kaods_det
+Xcmp vdet vrep clk q vcc 0 kaods_cmp
+Vclk clk_src 0 pulse({vdd} 0 0.5n 25p 25p 475p 1n)
+Rclk clk_src clk 50
+Vthp thp_src 0 1.12
+Rthp thp_src thr_p 1k
+Vthn thn_src 0 0.95
+Rthn thn_src thr_n 1k
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref_core vcc 0 kaods_core
+Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
+Xout out rfout vcc 0 kaods_outnet
+Rload rfout 0 50
 
 * tail code and power-down through kit buffers
 Xbc0 c0 c0s vcc 0 sg13g2_buf_1
