@@ -11,6 +11,10 @@ KAODS chain: whole circuit with the search logic in d_cosim
 .param band_step=0.25p
 .csparam band_step={band_step} vtune_run={vtune_run}
 
+* a tighter current tolerance: at the default the doubler stopped the typical run
+* at 33 ns with a vanishing time step
+.option maxord=2 abstol=1e-13
+
 * supply through its source impedance, the reference current and thresholds on their own sources
 Vsup vsup 0 {vdd}
 Rsup vsup vcc 0.1
