@@ -50,6 +50,51 @@ Kickback on the detector hold capacitors (open)
     as hysteresis at the threshold. It is listed in signoff/pending with the
     comparator's decision time.
 
+VCO, band bank, tail and bias
+-----------------------------
+
+Tank 18% high
+    The first tank ran at 14.3 GHz in band 3, because the fixed capacitance had
+    been overestimated. A 55 fF differential MIM in kaods_band brings band 3 to
+    12.06 GHz.
+
+Lossy band switches
+    The on switches had a Q of 12 (0.6 mS across the tank). Their width was
+    doubled and the off switches are held at vcc through the inverted bit to
+    cut junction capacitance, which gives a Q of about 25.
+
+Slow band switching
+    A switch turning on discharged through 20 kohm, which took up to 2.8 ns for
+    bit 2, so a 2 ns band step read the wrong band. NMOS pull-downs were added
+    and the bias resistors scaled by bit weight.
+
+Code steps kicked the tail's gate line
+    With plain drain switching each code step coupled 25 to 57 mV onto the
+    gate line, and the 50 uA diode against about 3.4 pF took about 4.5 ns to
+    pull it back. Off units are now steered into a replica-npn dump, which
+    brings code steps to 0.2 to 0.9 ns. The dump keeps the VCO's supply current
+    from falling with the code, which is listed as open.
+
+Slow power-down release
+    After steering, a power-down release still took about 4 ns. A second line
+    diode at 400 uA and unit length 0.35 um bring it to 0.9 to 1.4 ns (tail
+    deck). A capacitor driven from a delayed pd to cancel the release kick
+    over-compensated at ss_hot (2.4 ns) and was dropped.
+
+Reference current ratios
+    Drain-voltage mismatch in the NMOS mirror put the reference currents 17%
+    high at tt and 26% at ff_cold. A cascode with a stacked diode holds them
+    within 3%.
+
+VCO bench loads lighter than the chain's
+    The VCO bench first stood a 2 kohm and 40 fF load a side in for the driver
+    and 25 fF for the detector. In the chain the real loads are lighter, and
+    the amplitude at a code came out 1.5 to 1.6 times the bench's. With 80 uA
+    units the search then kept code 1 at tt (0.795 V) and at ff_cold
+    (1.044 V, above the 0.8 V limit). The VCO bench now carries the real
+    detector, comparator, core, T1 and output network, and the units are
+    50 uA, which gives 0.684 V at ff_cold.
+
 Driver and doubler
 ------------------
 
@@ -95,6 +140,19 @@ Band sweep after the search
     deck now loads a copy of itself without the logic (the searched code held
     through the same standard cells) as a second circuit for the band sweep.
 
-Restart kick swamped by the ring-down
-    With 3 ns of power-down the tank had only decayed to 0.3 mV, and the VCO
-    restarted from that before the restart kick. Power-down now lasts 10 ns.
+Restart kick swamped by the restart itself
+    The plan kicks the tank 2.5 ns after power-down release, once the tail is
+    within 2%. In the chain the tank is already back at full swing by then:
+    with 3 ns of power-down it restarted from the 0.3 mV left of the
+    ring-down, and with 10 ns it still restarted within about 1.5 ns from the
+    release transient and the clock's coupling (about 0.3 uV at 12 GHz during
+    power-down). The start-up from a 1 mV kick is now taken in the chain's
+    second circuit, at the searched code and with the tail settled from its
+    operating point, and the restart after power-down is printed apart as
+    restart_ns and wake_ns.
+
+Time step too small at typical
+    With ngspice's default current tolerance the typical chain stopped at
+    33 ns on a doubler device with a vanishing time step. Variants with a
+    0.5 ps step limit, or with abstol 1e-13, ran through; the chain deck uses
+    abstol 1e-13, which costs less time.
