@@ -126,10 +126,7 @@ def main():
     if wake is not None:
         figures["wake_ns"] = wake * 1e9
     figures.update(band_figures(raw.read(os.path.join(folder, "chain_band.raw"))))
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.9g}")
+    measure.print_figures(figures, digits=9)
 
 
 if __name__ == "__main__":

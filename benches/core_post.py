@@ -1,6 +1,5 @@
 """Output spectrum, rejection and collector peak of the core bench."""
 
-import math
 import os
 import sys
 
@@ -74,10 +73,7 @@ def main():
         "pout_lo_dbm": low["pout"],
         "pout_hi_dbm": high["pout"],
     }
-    for name, value in results.items():
-        if not math.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(results)
 
 
 if __name__ == "__main__":

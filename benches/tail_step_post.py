@@ -6,7 +6,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.getcwd())
-from kaods import raw  # noqa: E402
+from kaods import measure, raw  # noqa: E402
 
 NS = 1e-9
 # event time, name; each settles before the next event 5 ns later
@@ -44,10 +44,7 @@ def main():
     keep = (t >= 2 * NS) & (t <= 27 * NS)
     reference = wave["v(xtail.line)"][keep]
     figures["line_dip_mv"] = float(np.max(reference) - np.min(reference)) * 1e3
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

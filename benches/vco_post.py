@@ -79,10 +79,7 @@ def main():
     figures["band_step_max_pct"] = float(np.max(band_steps))
     figures["band_span_pct"] = float((high.max() - low.min()) / middle.mean() * 100)
 
-    for name, value in figures.items():
-        if not np.isfinite(value):
-            raise SystemExit(f"{name} is not finite")
-        print(f"{name} = {value:.6g}")
+    measure.print_figures(figures)
 
 
 if __name__ == "__main__":

@@ -23,8 +23,8 @@ come from schematic runs and name the run in the README's table of runs.
      - limiting common-emitter driver, 8 unit npn13G2 a side, tail rising with
        temperature (Widlar PTAT cell mirrored 40 to 1); doubler 8 units a side
        with its idle set by a replica current; design point ss_hot
-     - core bench pout at ss_hot, worse of the 0.4 and 0.8 V drives;
-       chain_corners
+     - core bench pout at ss_hot, worse of the 0.4 and 0.8 V drives
+       (-2.56 dBm); chain_corners at ss_hot (-1.89 dBm); both run C1
    * - R2
      - 4 units a side give a 7% pair imbalance, so the mean minus 3 sigma of
        fund_rej lands at 9 to 20 dB
@@ -32,64 +32,78 @@ come from schematic runs and name the run in the README's table of runs.
      - 8 unit cells a side, repeated instances in common-centroid order;
        high-pass L-section with L_out as the shunt coil; no 12 GHz trap was
        needed
-     - fund_rej_mc, 30 samples at 1.08 V and -20 C; the drawn core's common
-       centroid is still open (not drawn yet)
+     - fund_rej_mc, 30 samples at 1.08 V and -20 C (34.5 dB, run C1); the
+       drawn core's common centroid is still open (not drawn yet)
    * - R3
      - an NMOS-input StrongARM stalls at the detector's 0.41 to 0.45 V at
        ss_cold and the search ends at code 1 or at 15 with fail
      - blocks vco_amp
      - PMOS-input comparator (its PMOS cross-coupled pair left out, see the
        failure notes); detector common mode 0.31 to 0.42 V over the corners
-     - chain at ss_cold (vco_amp, code, fail); comparator deck at common modes
-       0.3 and 0.5 V (cmp_decision, still open at ss_cold)
+     - chain at ss_cold (code 11, no fail, 0.525 V, run C1); comparator deck
+       at common modes 0.3 and 0.5 V (461.9 ps at ss_cold, still open)
    * - R4
      - with all tank losses Rp is about 450 ohm, code 15 gives 0.44 to 0.50 V
        and no code clears at ss_hot
      - costs vco_amp margin, sets fail
      - Rp budget of 450 ohm, VCO pair Nx 4, tail I0 about 1.1 mA plus about
        90 uA a code, one bench threshold (thr_p 1.12 V, thr_n 0.95 V)
-     - chain vco_amp and code at every corner; vco bench amplitude against
-       code at ss_hot
+     - chain vco_amp and code at every corner (0.525 to 0.684 V, codes 1 to
+       11); vco bench amplitude against code at ss_hot (0.254 V at code 0 to
+       0.599 V at code 15), both run C1
    * - R5
      - cap wcs makes the MIM band step 2.75% and the range 3.85%, leaving 0 to
        7 MHz of margin; varactors at vcc move with the rail
      - blocks band at ss corners
      - varactors AC-coupled through cap_cmim and biased from kaods_bias
        (vvar), tuned from their channel side
-     - band at every corner (chain deck, second transient)
+     - band at every corner (chain deck, second transient): 579 to 744 MHz of
+       margin, run C1
    * - R6
      - a free-running tank at 1 ps reads 11.5 MHz low with trapezoidal
        integration and 46 MHz low with gear
      - can misread band
      - band sweep as a second transient at the searched code, method=trap,
        step 0.25 ps
-     - ``make band-step``: the sweep at half the step, each edge against the
-       chain's own at typical
+     - ``make band-step`` (run B1) against the chain at typical (run T1):
+       still open, an edge moved by up to 12.2 MHz (band 0 at vtune 0.2 V),
+       the covering band's edges by 2.2 and 1.3 MHz and the margin from
+       578.9 to 576.6 MHz; listed in signoff/pending
    * - R7
      - gate-switched tail legs drop the reference line for about 4 ns; pd
        release takes 2 to 12 ns; without a kick the VCO starts from round-off
      - blocks startup, skews the search
-     - legs switched at the drain with gates on a bypassed line, keep-alive
-       leg in power-down, 1 mV kick before enable and 2.5 ns after pd release
-     - chain wake_ns and startup_ns at every corner; tail_step deck
+     - units switched at the drain with off units steered into a dump, gate
+       line held by a 400 uA diode, keep-alive leg in power-down; 1 mV kick
+       before enable; start-up from a 1 mV kick taken in the chain's second
+       circuit at the searched code with the tail settled, because the tank
+       restarts by itself within about 1.5 ns of pd release
+     - chain startup_ns (1.09 to 1.65 ns), wake_ns and restart_ns at every
+       corner; tail_step deck (tail_settle, 0.85 to 1.42 ns); all run C1.
+       Open: in the chain the tail takes 2.0 to 3.7 ns to come back within 2%
+       of its value before power-down, against the plan's 2 ns, and the
+       steering keeps the VCO's supply current from falling with the code
    * - R8
      - the chain at 0.3 to 1 ps over about 100 ns takes 23 to 45 CPU minutes
        a corner
      - breaks the 30-minute aim
      - two transients in the chain deck; faults aimed only at core rows
-     - .ci/run prints the CPU and wall time of the tests
+     - .ci/run prints the CPU and wall time of the tests (1630 s wall,
+       9480 s CPU on 8 cores, run C1)
    * - R9
      - the quiet bench kicks the core undriven only, where a loop through
        L_out and the T1 centre tap can oscillate while driven
      - hides an instability
      - quiet kicks the undriven core and the T1 centre tap over a steady
        0.8 V drive; core prints spur_dbc
-     - core_stable (both cases); the spectrum test with an off-harmonic tone
+     - core_stable (both cases, worst 46.1 dB at ss_hot, run C1); the
+       spectrum test with an off-harmonic tone
    * - R10
      - ff_cold with the planned drive puts about 2.0 V on the tied collectors
      - reliability
      - limiting driver, 100 ohm feed to L_out (see R11)
-     - core bench prints vce_peak_v at every corner; own row vce_peak
+     - core bench prints vce_peak_v at every corner (1.546 V at ff_cold,
+       run C1); own row vce_peak
    * - R11
      - the output budget at ss_hot needs about 0.51 V of collector swing,
        which with a direct feed reaches about 1.8 V at ff_cold

@@ -2,7 +2,9 @@ Design failures
 ===============
 
 Each failure met while the first chain was built, with its cause and the fix
-that went in. Figures are from schematic runs of ``signoff sim``.
+that went in. The figures come from schematic runs of the block benches made
+while designing (``signoff sim`` at one corner), which were not kept, except
+where a run of the README's table of runs (F1, T1, B1, C1) is named.
 
 Comparator
 ----------
@@ -91,9 +93,9 @@ VCO bench loads lighter than the chain's
     and 25 fF for the detector. In the chain the real loads are lighter, and
     the amplitude at a code came out 1.5 to 1.6 times the bench's. With 80 uA
     units the search then kept code 1 at tt (0.795 V) and at ff_cold
-    (1.044 V, above the 0.8 V limit). The VCO bench now carries the real
+    (1.044 V, above the 0.8 V limit), in chain runs at fa3bdf2. The VCO bench now carries the real
     detector, comparator, core, T1 and output network, and the units are
-    50 uA, which gives 0.684 V at ff_cold.
+    50 uA, which gives 0.684 V at ff_cold (run C1).
 
 Driver and doubler
 ------------------
@@ -151,8 +153,18 @@ Restart kick swamped by the restart itself
     operating point, and the restart after power-down is printed apart as
     restart_ns and wake_ns.
 
+Band edges against half the step (open)
+    Halving the band sweep's step from 0.25 to 0.125 ps at typical (run B1
+    against run T1) moved the
+    band edges by up to 12.2 MHz (band 0 at vtune 0.2 V, the first reading
+    after the tune step) against an aim of 2 MHz; the covering band's edges
+    moved 2.2 and 1.3 MHz. An earlier sweep that started its first band 2.2 ns
+    after the kick moved band 0 by 16 MHz. The larger moves sit at the first
+    bands after a step, so the 0.45 ns settle before each reading is the next
+    thing to lengthen.
+
 Time step too small at typical
     With ngspice's default current tolerance the typical chain stopped at
-    33 ns on a doubler device with a vanishing time step. Variants with a
+    33 ns in run F1 on a doubler device with a vanishing time step. Variants with a
     0.5 ps step limit, or with abstol 1e-13, ran through; the chain deck uses
     abstol 1e-13, which costs less time.

@@ -86,3 +86,13 @@ def worst_index(values, kind):
 
 def worst(values, kind):
     return float(np.asarray(values, dtype=float)[worst_index(values, kind)])
+
+
+def print_figures(figures, digits=6):
+    """Print each figure as `name = value`, the form the sign-off reads; a
+    value that is not finite stops the script instead."""
+    for name, value in figures.items():
+        if not np.isfinite(value):
+            raise SystemExit(f"{name} is not finite")
+    for name, value in figures.items():
+        print(f"{name} = {value:.{digits}g}")

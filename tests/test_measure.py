@@ -66,3 +66,11 @@ def test_worst_refuses_nan_and_empty():
         measure.worst([], "max")
     with pytest.raises(measure.MeasureError):
         measure.worst([1.0], "median")
+
+
+def test_print_figures_refuses_nan(capsys):
+    measure.print_figures({"pout_dbm": -1.5})
+    assert capsys.readouterr().out == "pout_dbm = -1.5\n"
+    with pytest.raises(SystemExit):
+        measure.print_figures({"pout_dbm": -1.5, "fund_rej_db": float("nan")})
+    assert capsys.readouterr().out == ""

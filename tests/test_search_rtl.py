@@ -42,26 +42,25 @@ def test_done_within_42_cycles(bench_log):
     assert 30.0 < found["search_ns"] <= 42.0
 
 
-def test_bench_catches_missing_margin_code(tmp_path):
-    # a search that keeps the lowest clearing code, without the extra code, must fail
-    broken = tmp_path / "kaods_search.sv"
+def broken_bench_figures(tmp_path, old, new):
+    # a copy of the logic with one deliberate slip, run under the same bench
     text = RTL.read_text()
-    assert "4'(low_next + 5'd1)" in text
-    broken.write_text(text.replace("4'(low_next + 5'd1)", "4'(low_next)"))
+    assert old in text
+    broken = tmp_path / "kaods_search.sv"
+    broken.write_text(text.replace(old, new))
     image = tmp_path / "broken.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(broken), str(BENCH)],
                    check=True, capture_output=True, text=True)
     run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
-    assert figures(run.stdout)["failures"] > 0
+    return figures(run.stdout)
+
+
+def test_bench_catches_missing_margin_code(tmp_path):
+    # a search that keeps the lowest clearing code, without the extra code, must fail
+    found = broken_bench_figures(tmp_path, "4'(low_next + 5'd1)", "4'(low_next)")
+    assert found["failures"] > 0
 
 
 def test_bench_catches_unreset_code(tmp_path):
-    broken = tmp_path / "kaods_search.sv"
-    text = RTL.read_text()
-    assert "            code    <= 4'd15;\n" in text
-    broken.write_text(text.replace("            code    <= 4'd15;\n", ""))
-    image = tmp_path / "broken.vvp"
-    subprocess.run(["iverilog", "-g2012", "-o", str(image), str(broken), str(BENCH)],
-                   check=True, capture_output=True, text=True)
-    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
-    assert figures(run.stdout)["unknown_outputs"] > 0
+    found = broken_bench_figures(tmp_path, "            code    <= 4'd15;\n", "")
+    assert found["unknown_outputs"] > 0
