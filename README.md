@@ -6,9 +6,11 @@ drives a limiting npn13G2 driver, which feeds a balanced push-push doubler
 through a transformer. The doubler's tied collectors sit in a 24 GHz tank and
 a high-pass L-section matches that node to 50 ohm. At enable, a
 SystemVerilog search sets the VCO's tail DAC to the lowest code whose
-amplitude clears a peak-detector threshold, plus one code, so the VCO runs at
-the least current that still gives the doubler its drive and the oscillator
-its start-up margin at every corner.
+amplitude clears a peak-detector threshold, plus one code, so the VCO's pair
+runs at the least current that still gives the doubler its drive and the
+oscillator its start-up margin at every corner. In this first cut the tail
+steers its unused units into a dump, so the supply current does not yet fall
+with the code (listed in `signoff/pending`).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and every
 coil is a lumped model with Q 10. The core is not drawn yet, so every figure
