@@ -152,3 +152,4 @@ schematic simulations of the circuits at the commit named.
 | T1 | `signoff sim signoff/kaods.toml chain --corner tt` | 5e6fd8a | the chain at typical with the tighter tolerance, the reference for B1 |
 | B1 | `make band-step` (chain at typical, band sweep at 0.125 ps) | 5e6fd8a | band edges against T1 (design review R6) |
 | C1 | `.ci/run` on a clean clone, HOME empty | dd3598d | the table above; 1630 s wall, 9480 s CPU on 8 cores |
+| C2 | `.ci/run` on a clean clone, HOME empty | 9e53b66 | every figure equal to C1's after the post scripts took one figure printer; 1582 s wall, 9559 s CPU |
