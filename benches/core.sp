@@ -27,7 +27,8 @@ Rsp sp tp 900
 Rsn sn tn 900
 
 * device under test
-Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref vcore 0 kaods_core
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out gtail vcore 0 kaods_core
+Xcbias ref gtail dbct vcore 0 kaods_core_bias
 Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
 Xout out rfout vcore 0 kaods_outnet
 Rload rfout 0 50

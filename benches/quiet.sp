@@ -13,7 +13,8 @@ Xlvco tp tn vcc kaods_lvco
 Ctank tp tn 200f
 Rsp sp tp 900
 Rsn sn tn 900
-Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref vcore gnd kaods_core
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out gtail vcore gnd kaods_core
+Xcbias ref gtail dbct vcore gnd kaods_core_bias
 Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
 Xout out rfout vcore gnd kaods_outnet
 Rload rfout gnd 50

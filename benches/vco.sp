@@ -33,7 +33,8 @@ Vthp thp_src 0 1.12
 Rthp thp_src thr_p 1k
 Vthn thn_src 0 0.95
 Rthn thn_src thr_n 1k
-Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref_core vcc 0 kaods_core
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out gtail vcc 0 kaods_core
+Xcbias ref_core gtail dbct vcc 0 kaods_core_bias
 Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
 Xout out rfout vcc 0 kaods_outnet
 Rload rfout 0 50

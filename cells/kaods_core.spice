@@ -1,6 +1,6 @@
-* kaods_core: limiting driver pair, push-push doubler pair and their bias
+* kaods_core: limiting driver pair and push-push doubler pair, every device on a 12 or 24 GHz node
 
-.subckt kaods_core inp inn dcp dcn vfeed dbp dbn dbct out ref vcc gnd
+.subckt kaods_core inp inn dcp dcn vfeed dbp dbn dbct out gtail vcc gnd
 
 * input coupling
 * 60 fF each, so about half the tank swing reaches the bases. Keep them at or under
@@ -41,11 +41,9 @@ XQdn7 dcn bn et gnd npn13G2 Nx=1
 XQdn8 dcn bn et gnd npn13G2 Nx=1
 
 * driver tail
-* 40:1 mirror of the PTAT current, 5 mA at tt. 12.5 uA/um gives VGS 0.44 V and
-* vdsat 0.17 V (sizing/lv_nmos.csv, tt, L 0.26).
+* 40:1 mirror of the PTAT current from kaods_core_bias, 5 mA at tt. 12.5 uA/um
+* gives VGS 0.44 V and vdsat 0.17 V (sizing/lv_nmos.csv, tt, L 0.26).
 XMtail et gtail gnd gnd sg13_lv_nmos w=400u l=0.26u ng=40 as=116p ad=116p ps=458u pd=458u
-XMtaild gtail gtail gnd gnd sg13_lv_nmos w=10u l=0.26u ng=1 as=2.9p ad=2.9p ps=20.6u pd=20.6u
-XCtail gtail gnd cap_cmim w=10u l=10u
 
 * primary feed
 * 10 ohm rsil, bypassed at the centre tap for the 24 GHz common-mode current
@@ -71,39 +69,8 @@ XQbp7 out dbp gnd gnd npn13G2 Nx=1
 XQbp8 out dbp gnd gnd npn13G2 Nx=1
 XQbn8 out dbn gnd gnd npn13G2 Nx=1
 
-* reference diode and PMOS mirror
-* ref sits at 0.36 to 0.44 V over the corners at 100 uA (sizing/lv_nmos.csv, L 1)
-XMref ref ref gnd gnd sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=41.2u pd=41.2u
-XMrefn pm ref gnd gnd sg13_lv_nmos w=20u l=1u ng=2 as=5.8p ad=5.8p ps=41.2u pd=41.2u
-XMrefm pm pm vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u
-
-* PTAT cell
-* Widlar from one unit at 100 uA into four units, VT ln4 across 360 ohm. The
-* driver current rises about 34% from -20 to 85 C at the ss corners.
-XMpa na pm vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u
-XQa na na gnd gnd npn13G2 Nx=1
-XQb1 pp na eb gnd npn13G2 Nx=1
-XQb2 pp na eb gnd npn13G2 Nx=1
-XQb3 pp na eb gnd npn13G2 Nx=1
-XQb4 pp na eb gnd npn13G2 Nx=1
-XRptat eb gnd gnd rppd w=2u l=2.2u
-XMpp pp pp vcc vcc sg13_lv_pmos w=40u l=0.5u ng=4 as=11.6p ad=11.6p ps=82.3u pd=82.3u
-XMpt gtail pp vcc vcc sg13_lv_pmos w=50u l=0.5u ng=5 as=14.5p ad=14.5p ps=103u pd=103u
-
-* doubler replica
-* Eight diode units at 4 uA each idle every doubler unit at 4 uA, 31 to 38 uA a side
-* over the corners. Eight rather than one keep dbct stiff when the driven bases
-* draw DC current.
-XMprep vrep pm vcc vcc sg13_lv_pmos w=12.8u l=0.5u ng=1 as=3.7p ad=3.7p ps=26.2u pd=26.2u
-XQr1 vrep vrep gnd gnd npn13G2 Nx=1
-XQr2 vrep vrep gnd gnd npn13G2 Nx=1
-XQr3 vrep vrep gnd gnd npn13G2 Nx=1
-XQr4 vrep vrep gnd gnd npn13G2 Nx=1
-XQr5 vrep vrep gnd gnd npn13G2 Nx=1
-XQr6 vrep vrep gnd gnd npn13G2 Nx=1
-XQr7 vrep vrep gnd gnd npn13G2 Nx=1
-XQr8 vrep vrep gnd gnd npn13G2 Nx=1
-XRrep vrep dbct gnd rppd w=1u l=1u
+* secondary centre tap bypass
+* 0.5 pF at dbct, so the replica feed from kaods_core_bias is an AC ground
 XCrep dbct gnd cap_cmim w=20u l=20u
 
 * estimated wire loads, removed once drawn
@@ -115,5 +82,6 @@ Cw5 out gnd 15f
 Cw6 bp gnd 4f
 Cw7 bn gnd 4f
 Cw8 et gnd 10f
+Cw9 gtail gnd 5f
 
 .ends kaods_core

@@ -24,7 +24,8 @@ Xcmp vdet vrep clk q vcc gnd kaods_cmp
 Xbufq dec q vcc gnd sg13g2_buf_1
 
 * driver, transformer, doubler and output network
-Xcore tp tn dcp dcn vfeed dbp dbn dbct out ref_core vcc gnd kaods_core
+Xcore tp tn dcp dcn vfeed dbp dbn dbct out gtail vcc gnd kaods_core
+Xcbias ref_core gtail dbct vcc gnd kaods_core_bias
 Xt1 dcp dcn vfeed dbp dbn dbct kaods_t1
 Xout out rfout vcc gnd kaods_outnet
 
