@@ -25,7 +25,9 @@ def figures(t, data, stop):
     fund = spectrum.tone(freqs, amps, F_DRIVE)
     second = spectrum.tone(freqs, amps, 2 * F_DRIVE)
     third = spectrum.tone(freqs, amps, 3 * F_DRIVE)
-    _, spur = spectrum.largest_spur(freqs, amps, F_DRIVE, 1e9, 60e9)
+    fourth = spectrum.tone(freqs, amps, 4 * F_DRIVE)
+    sixth = spectrum.tone(freqs, amps, 6 * F_DRIVE)
+    _, spur = spectrum.spur(tw, data["v(rfout)"][keep], F_DRIVE, CYCLES, 1e9, 60e9)
 
     # drive at the tank and at one doubler base
     vin = data["v(tp)"][keep] - data["v(tn)"][keep]
@@ -39,6 +41,8 @@ def figures(t, data, stop):
         "pout": spectrum.dbm(second),
         "fund_rej": spectrum.db_below(second, fund),
         "h3_rej": spectrum.db_below(second, third),
+        "h4_rej": spectrum.db_below(second, fourth),
+        "h6_rej": spectrum.db_below(second, sixth),
         "spur": -spectrum.db_below(second, spur),
         "vce": float(data["v(out)"][keep][inside].max()),
         "vin": measure.peak_amplitude(tw, vin, start, stop),
@@ -63,6 +67,8 @@ def main():
         "pout_dbm": measure.worst([d["pout"] for d in both], "min"),
         "fund_rej_db": measure.worst([d["fund_rej"] for d in both], "min"),
         "h3_rej_db": measure.worst([d["h3_rej"] for d in both], "min"),
+        "h4_rej_db": measure.worst([d["h4_rej"] for d in both], "min"),
+        "h6_rej_db": measure.worst([d["h6_rej"] for d in both], "min"),
         "spur_dbc": measure.worst([d["spur"] for d in both], "max"),
         "pdc_mw": vdd * high["idc"] * 1e3,
         "vce_peak_v": measure.worst([d["vce"] for d in both], "max"),

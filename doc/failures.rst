@@ -127,6 +127,28 @@ Doubler drive flatness (unmet, three attempts)
     1.6 to 2.4 dB. The feed limiter keeps pout within 0.8 to 1.8 dB between the
     two drives, so the locked rows hold.
 
+Output's own second harmonic (mended, four attempts)
+    The high-pass L-section passed every harmonic above 24 GHz, so 48.25 GHz
+    was only 7.9 dB below the output at ff_cold (run C1). The core bench now
+    prints h4_rej_db, held at 30 dB or more at every corner. Two series 48 GHz
+    traps, one at the collectors and one at the port, with L_out cut to
+    0.213 nH, gave 30.7 dB at ff_cold and 29.5 dB at ss_hot but cost 2.8 dB
+    of output at ss_hot (-5.36 dBm). The collectors are held by the feed
+    limiter, and the lossy low-L network cut the voltage gain from the
+    collectors to the port from 0.71 to about 0.55. A collector trap with a
+    48 GHz parallel block in the series arm kept the gain near 0.67 and gave
+    37.0 and 39.1 dB with -4.06 dBm at ss_hot. With the collector peak then
+    at 1.36 V at ff_cold, the feed limiter went from 100 to 62 ohm, which
+    gave -2.90 dBm at ss_hot and a 1.51 V peak at ff_cold. That network rang
+    with no drive at ff_cold, though (quiet decay -2.3 dB): the driver
+    collectors, the doubler bases and the collectors swung in common mode at
+    38 to 40 GHz. Taking out the collector trap stopped it, and a port trap
+    with L_out at 1.45 nH rang again (0.2 dB), so the ring follows L_out.
+    The network that went in has the block in the series arm, the trap at
+    the port and L_out at 0.9 nH, and decays by 39.9 dB at ff_cold (1.12 nH
+    gave 4.9 dB). These are schematic core and quiet bench runs at ss_hot
+    and ff_cold (run O1). Its figures at every corner are in the README.
+
 Benches
 -------
 
@@ -135,6 +157,15 @@ Clock read at twice its rate
     two, and Verilog takes both 0 to x and x to 1 as rising edges, so the search
     ran on a 2 GHz clock and finished in 16 ns. The bridges now switch at one
     level, vdd/2.
+
+Spurs between bins read low (mended)
+    spur_dbc took the largest bin of the rectangular spectrum over whole
+    cycles, which reads a tone half a bin off the grid 3.9 dB low. The spur
+    is now read through a flat-top window, within 0.01 dB of a tone anywhere
+    between bins, and the bins within the window's main lobe of a harmonic
+    (5 bins, 1.26 GHz over 48 cycles at 12.0625 GHz) are left out of the
+    search. The harmonics keep their exact whole-cycle reading. The pytest
+    cases place a tone at 0, 0.25, 0.5 and 0.73 of a bin.
 
 Band sweep after the search
     Icarus co-simulation can't be run twice in one ngspice session, so a second

@@ -81,3 +81,42 @@ def test_window_ending_early():
     assert spectrum.tone(freqs, amps, F0) == pytest.approx(0.3, rel=2e-3)
     with pytest.raises(spectrum.SpectrumError):
         spectrum.spectrum(t, v, F0, cycles=10, t_stop=70 / F0)
+
+
+@pytest.mark.parametrize("fraction", [0.0, 0.25, 0.5, 0.73])
+def test_spur_between_bins_read_within_a_tenth_of_a_db(fraction):
+    # 40 cycles give bins of F0 / 40; the spur sits `fraction` of a bin off the grid
+    spur_f = F0 * (1 + (11 + fraction) / 40)
+    t, v = uneven_sine([(F0, 0.02, 0.0), (2 * F0, 0.3, 0.0), (3 * F0, 0.01, 0.0), (spur_f, 0.003, 0.4)])
+    f, amplitude = spectrum.spur(t, v, F0, 40, 1e9, 60e9, points_per_cycle=128)
+    assert abs(f - spur_f) <= 0.5 * F0 / 40 + 1.0
+    assert 20 * np.log10(amplitude / 0.003) == pytest.approx(0.0, abs=0.1)
+
+
+def test_rectangular_window_reads_a_spur_between_bins_low():
+    # the reason for the flat-top window: half a bin off, the plain spectrum loses about 3.9 dB
+    spur_f = F0 * (1 + 11.5 / 40)
+    t, v = uneven_sine([(2 * F0, 0.3, 0.0), (spur_f, 0.003, 0.4)])
+    freqs, amps = spectrum.spectrum(t, v, F0, cycles=40, points_per_cycle=128)
+    _, amplitude = spectrum.largest_spur(freqs, amps, F0, 1e9, 60e9)
+    assert 20 * np.log10(amplitude / 0.003) < -3.0
+
+
+def test_flattop_keeps_harmonics_out_of_the_spur_search():
+    t, v = uneven_sine([(F0, 0.02, 0.0), (2 * F0, 0.3, 0.0), (3 * F0, 0.01, 0.0)])
+    _, amplitude = spectrum.spur(t, v, F0, 40, 1e9, 60e9, points_per_cycle=128)
+    assert amplitude < 1e-5
+
+
+def test_spur_range_with_no_bin_to_read_fails():
+    # 40 cycles: every bin from 23.5 to 24.6 GHz lies in the second harmonic's lobe
+    t, v = uneven_sine([(2 * F0, 0.3, 0.0)])
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.spur(t, v, F0, 40, 23.5e9, 24.6e9, points_per_cycle=128)
+
+
+def test_waveform_that_is_not_finite_fails():
+    t, v = uneven_sine([(F0, 0.3, 0.0)])
+    v[len(v) // 2] = np.nan
+    with pytest.raises(spectrum.SpectrumError):
+        spectrum.spectrum(t, v, F0, cycles=40)

@@ -37,3 +37,10 @@ K21 Lp2 Ls1 {km*kw}
 L1 a x {l}
 R1 x b {6.2831853*f0*l/q}
 .ends kaods_lout
+
+* L_trap: coil of a 48 GHz series trap, Q 10 at 48.25 GHz
+.subckt kaods_ltrap a b
+.param l=0.15n q=10 f0=48.25g
+L1 a x {l}
+R1 x b {6.2831853*f0*l/q}
+.ends kaods_ltrap
