@@ -2,22 +2,33 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/kaods.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim sizing test chain chain-corners band-step mc
+.PHONY: setup build cosim layout layout-png sizing test chain chain-corners band-step mc
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
 	$(MAKE) build
 
-build: cosim
+build: cosim layout
 
 cosim: $(COSIM_DIR)/kaods_search.vvp
 
 $(COSIM_DIR)/kaods_search.vvp: rtl/kaods_search.sv benches/cosim/kaods_search_cosim.sv
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s kaods_search_cosim -o $@ $^
+
+# the drawn core, always redrawn because it takes seconds and a patched script must show
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set (KLayout's Python)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/kaods_core.py
+
+# picture of the drawn core for the docs, committed
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py
 
 # gm/ID and fT tables, committed under sizing/
 sizing:

@@ -73,15 +73,4 @@ XQbn8 out dbn gnd gnd npn13G2 Nx=1
 * 0.5 pF at dbct, so the replica feed from kaods_core_bias is an AC ground
 XCrep dbct gnd cap_cmim w=20u l=20u
 
-* estimated wire loads, removed once drawn
-Cw1 dcp gnd 8f
-Cw2 dcn gnd 8f
-Cw3 dbp gnd 8f
-Cw4 dbn gnd 8f
-Cw5 out gnd 15f
-Cw6 bp gnd 4f
-Cw7 bn gnd 4f
-Cw8 et gnd 10f
-Cw9 gtail gnd 5f
-
 .ends kaods_core
