@@ -5,9 +5,10 @@ PYTHON ?= python3
 # KLayout's Python, with the klayout module
 KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/kaods.toml
+DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png sizing test chain chain-corners band-step mc
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -30,14 +31,25 @@ layout:
 layout-png: layout
 	$(KLAYOUT_PYTHON) layout/render_png.py
 
+# the core bench at ss_hot, extracted and with the doubler's emitter return added (a recorded run outside CI)
+emitter-return: layout
+	$(KLAYOUT_PYTHON) layout/emitter_return.py
+	signoff sim $(DRAWN) core --corner ss_hot --samples 0 --out build/sim/emitter_return_reference -j 1
+	signoff sim build/emitter_return/kaods_core.toml core --corner ss_hot --samples 0 --out build/sim/emitter_return -j 1
+	$(PYTHON) layout/emitter_return.py --compare build/sim/emitter_return_reference build/sim/emitter_return
+
 # gm/ID and fT tables, committed under sizing/
 sizing:
 	$(PYTHON) -m kaods.sizing
 
-# the tests: own pytest cases, then the whole sign-off
+# the tests: own pytest cases, then the whole sign-off of both configurations side by side
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(DRAWN) > build/kaods_core.signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$drawn; core=$$?; \
+	cat build/kaods_core.signoff.log; \
+	test $$models -eq 0 && test $$core -eq 0
 
 # the main job: the whole chain at typical, printing its figures
 chain: build

@@ -2,6 +2,8 @@ KAODS core: driver, T1, doubler and output network driven at 12.0625 GHz
 
 .include $ROOT/cells/top/kaods_coils.spice
 .include $ROOT/cells/top/kaods_outnet.spice
+* The core's DC bias stays schematic. Where it is a listed cell, signoff drops this copy.
+.include $ROOT/cells/kaods_core_bias.spice
 
 .param fdrive=12.0625g
 * drive steps from 0.4 to 0.8 V differential peak at the tank at 16 ns (exactly 193 cycles)

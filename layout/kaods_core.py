@@ -40,6 +40,7 @@ EMITTER = (-0.925, -0.785, 0.925, 0.77)
 BASE_STRIP = (-0.975, -1.26, 0.975, -1.02)
 COLLECTOR_STRIP = (-0.925, 1.01, 0.925, 1.25)
 RING_HALF_WIDTH = 3.15
+EMITTER_STACK = 2.0   # half width of a doubler unit's own emitter via stack
 PITCH = 5.8           # neighbouring units share their substrate ring
 ROWS = ("ABBAABBA", "BAABBAAB")
 STUB = 0.3
@@ -209,9 +210,10 @@ def draw_doubler(d, left):
             d.rect("Metal1", x - STUB / 2, strip[1] if side > 0 else strip[3], x + STUB / 2, outer)
             d.stack(x - 0.3, side * rail_inner, x + 0.3, outer, "Metal1", "Metal3", skip_lower=True)
 
-            # emitter via stack into the ground plane
+            # emitter via stack into the ground plane, which encloses the top cuts widely
             _, ey1, _, ey2 = unit_box(EMITTER, x, y, mirror)
-            d.stack(x - 2.0, ey1, x + 2.0, ey2, "Metal2", "TopMetal1")
+            d.stack(x - EMITTER_STACK, ey1, x + EMITTER_STACK, ey2, "Metal2", "Metal5")
+            d.cuts("TopVia1", x - EMITTER_STACK, ey1, x + EMITTER_STACK, ey2, margin=0.1)
 
     # base buses, open at the left for the T1 secondary
     for bus in (upper, lower):
