@@ -45,6 +45,15 @@ XQdn8 dcn bn et gnd npn13G2 Nx=1
 * gives VGS 0.44 V and vdsat 0.17 V (sizing/lv_nmos.csv, tt, L 0.26).
 XMtail et gtail gnd gnd sg13_lv_nmos w=400u l=0.26u ng=40 as=116p ad=116p ps=458u pd=458u
 
+* common-mode snubber at the emitters
+* With only the tail's capacitance at et, the pair shows a negative resistance at its bases
+* in common mode, and with the T1 common-mode inductance the extracted core oscillated at
+* 37 GHz with no drive at ff_cold. 16 ohm and 0.6 pF keep et resistive above about 20 GHz.
+* et is a virtual ground for the drive, so only common mode sees them. The cap's top plate
+* is on gnd so that it joins the ground plane.
+XRsnub et etsn gnd rsil w=4u l=8u
+XCsnub gnd etsn cap_cmim w=20u l=20u
+
 * primary feed
 * 10 ohm rsil, bypassed at the centre tap for the 24 GHz common-mode current
 XRfeed vcc vfeed gnd rsil w=4u l=3.2u

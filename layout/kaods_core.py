@@ -330,6 +330,33 @@ def draw_tail(d, right, straps):
     return left
 
 
+# common-mode snubber
+
+def draw_snubber(d, tail_left, straps):
+    """RC from et to gnd left of the tail: the straps end on a vertical, the cap's top plate is gnd."""
+    x = tail_left - 3.0
+    top = max(y2 for _, y2 in straps)
+    for y1, y2 in straps:
+        d.rect("Metal2", x - 0.3, y1, tail_left, y2)
+    d.rect("Metal2", x - 0.3, -top, x + 0.3, top)
+
+    # resistor lying along the axis, right head on the vertical
+    right = x - 1.2
+    d.place(d.pcell("rsil", {"w": "4u", "l": "8u"}), right, -2.0, angle=90)
+    d.rect("Metal1", right + 0.07, -1.0, x + 0.3, 1.0)
+    d.cuts("Via1", x - 0.3, -1.0, x + 0.3, 1.0)
+
+    # left head down to the cap's bottom plate
+    stack = (right - 10.5, right - 9.0)
+    d.rect("Metal1", stack[0], -1.0, right - 8.07, 1.0)
+    d.stack(stack[0], -1.0, stack[1], 1.0, "Metal1", "Metal5")
+    cap_x = stack[0] - 1.0 - 20.6
+    d.place(d.pcell("cmim", {"w": "20u", "l": "20u"}), cap_x, -10.0)
+    d.rect("Metal5", cap_x + 20.0, -1.0, stack[1], 1.0)
+    d.rect("TopMetal1", cap_x - 0.6, -10.6, tail_left - 2.5, 10.6)
+    return cap_x - 0.6
+
+
 # input network
 
 def draw_input(d, side, anchor, node_x, vcc_y):
@@ -380,6 +407,7 @@ def main():
     doubler = draw_doubler(d, DOUBLER_LEFT)
     driver = draw_driver(d, DRIVER_LEFT)
     tail_left = draw_tail(d, driver["bn_x"] - 3.0, driver["straps"])
+    snubber_left = draw_snubber(d, tail_left, driver["straps"])
 
     # base verticals from rail to rail and on to the input networks
     near, far = driver["rails"]
@@ -391,7 +419,7 @@ def main():
     input_left = min(draw_input(d, 1, anchor, bp_x, vcc_y), draw_input(d, -1, anchor, bn_x, vcc_y))
 
     # vcc rails above and below, joined at the far left
-    vcc_left = min(tail_left, input_left) - 3.0
+    vcc_left = min(snubber_left, input_left) - 3.0
     d.rect("Metal3", vcc_left, -vcc_y - 1.0, bn_x + 1.0, -vcc_y)
     d.rect("Metal3", vcc_left, -vcc_y - 1.0, vcc_left + 1.0, vcc_y + 1.0)
     d.label("Metal3", "vcc", vcc_left + 0.5, 0.0)
