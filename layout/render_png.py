@@ -9,7 +9,7 @@ TECH = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 LAYER_PROPERTIES = os.path.join(TECH, "libs.tech/klayout/tech/sg13g2.lyp")
 GDS = "build/layout/kaods_core.gds"
 PNG = "doc/kaods_core_layout.png"
-WIDTH, HEIGHT = 1600, 480
+WIDTH, HEIGHT = 1800, 340
 LIMIT = 300_000
 
 # fill and text layers that only clutter a small picture
