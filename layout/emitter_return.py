@@ -1,15 +1,4 @@
-"""Doubler emitter return: R and L of the drawn via stacks and ground plane, added to the extracted core.
-
-The extraction holds capacitance only, so every doubler emitter sits right on gnd there. We give
-each unit's emitter its own via stack (R from the cut counts in the GDS, L of a bar as tall as the
-stack) into a node on the TopMetal1 plane, and run the plane as a ladder of R and L to the gnd
-label. signoff refuses inductors in an extracted netlist, so the network goes in through a
-command bench that rebuilds the core deck around the netlist signoff hands it.
-
-    emitter_return.py                      geometry to build/emitter_return/, and its configuration
-    emitter_return.py --bench              the command bench (run by signoff)
-    emitter_return.py --compare REF NEW    pout of two core runs, failing past 1 dB
-"""
+"""R and L of the doubler's emitter return from the drawn geometry, added to the extracted core."""
 
 import csv
 import json
@@ -39,6 +28,11 @@ STACK_HEIGHT = (6.43 + 1.0) - (1.04 + 0.21)
 TOP_METAL1_THICKNESS = 2.0
 
 MU0_OVER_4PI = 1e-7
+
+USAGE = """usage:
+    emitter_return.py                      geometry to build/emitter_return/ and its configuration
+    emitter_return.py --bench              the command bench that signoff runs
+    emitter_return.py --compare REF NEW    pout of two core runs, failing past 1 dB"""
 
 
 def filament_mutual(length, distance):
@@ -219,7 +213,12 @@ def network_lines(net, placed):
 
 
 def bench():
-    """Core deck on signoff's netlist with the return added; prints the core post script's figures."""
+    """Core deck on signoff's netlist with the return added; prints the core post script's figures.
+
+    signoff refuses inductors in an extracted netlist, so the network goes in here, on the
+    netlist that signoff hands the command bench. ngspice finds signoff's .spiceinit through
+    SPICE_USERINIT_DIR.
+    """
     folder = os.environ["SIGNOFF_DIR"]
     with open(NETWORK) as handle:
         net = json.load(handle)
@@ -301,7 +300,7 @@ def main():
         bench()
         return
     if len(sys.argv) != 1:
-        raise SystemExit(__doc__)
+        raise SystemExit(USAGE)
 
     shape = geometry()
     net = network(shape)
