@@ -108,7 +108,7 @@ def geometry():
     text_layer = layout.find_layer(drawn.LAYERS["TopMetal1"][0], 25)
     for shape in top.shapes(text_layer).each():
         if shape.is_text() and shape.text_string == "gnd":
-            label = shape.text_dpos if hasattr(shape, "text_dpos") else shape.dtext.position()
+            label = shape.dtext
     if label is None:
         raise SystemExit(f"no gnd label on TopMetal1 in {GDS}")
 
@@ -142,6 +142,8 @@ def network(shape):
     reach = [port - x for x in columns]
     if min(reach) <= 0:
         raise SystemExit("the gnd label is not past the doubler's last column")
+    # each piece takes the growth of the whole run to the label, so that the mutual inductance
+    # between pieces in line is kept
     whole = [bar_inductance(r * 1e-6, width, thickness) for r in reach]
     segments = []
     for k, x in enumerate(columns):
