@@ -2,16 +2,19 @@
 
 IVERILOG ?= iverilog
 PYTHON ?= python3
+# KLayout's Python, with the klayout module
+KLAYOUT_PYTHON ?= $(PYTHON_EXE)
 CONFIG := signoff/kaods.toml
+DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim sizing test chain chain-corners band-step mc
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
 	$(MAKE) build
 
-build: cosim
+build: cosim layout
 
 cosim: $(COSIM_DIR)/kaods_search.vvp
 
@@ -19,14 +22,34 @@ $(COSIM_DIR)/kaods_search.vvp: rtl/kaods_search.sv benches/cosim/kaods_search_co
 	mkdir -p $(COSIM_DIR)
 	$(IVERILOG) -g2012 -Wall -s kaods_search_cosim -o $@ $^
 
+# the drawn core, always redrawn because it takes seconds and a patched script must show
+layout:
+	@test -n "$(KLAYOUT_PYTHON)" || { echo "PYTHON_EXE is not set (KLayout's Python)"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/kaods_core.py
+
+# picture of the drawn core for the docs, committed
+layout-png: layout
+	$(KLAYOUT_PYTHON) layout/render_png.py
+
+# the core bench at ss_hot, extracted and with the doubler's emitter return added (a recorded run outside CI)
+emitter-return: layout
+	$(KLAYOUT_PYTHON) layout/emitter_return.py
+	signoff sim $(DRAWN) core --corner ss_hot --samples 0 --out build/sim/emitter_return_reference -j 1
+	signoff sim build/emitter_return/kaods_core.toml core --corner ss_hot --samples 0 --out build/sim/emitter_return -j 1
+	$(PYTHON) layout/emitter_return.py --compare build/sim/emitter_return_reference build/sim/emitter_return
+
 # gm/ID and fT tables, committed under sizing/
 sizing:
 	$(PYTHON) -m kaods.sizing
 
-# the tests: own pytest cases, then the whole sign-off
+# the tests: own pytest cases, then the whole sign-off of both configurations side by side
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(CONFIG)
+	signoff run $(DRAWN) > build/kaods_core.signoff.log 2>&1 & drawn=$$!; \
+	signoff run $(CONFIG); models=$$?; \
+	wait $$drawn; core=$$?; \
+	cat build/kaods_core.signoff.log; \
+	test $$models -eq 0 && test $$core -eq 0
 
 # the main job: the whole chain at typical, printing its figures
 chain: build
