@@ -42,14 +42,19 @@ emitter-return: layout
 sizing:
 	$(PYTHON) -m kaods.sizing
 
-# the tests: own pytest cases, then the whole sign-off of both configurations side by side
+# the tests: own pytest cases, then the whole sign-off of both configurations
+# side by side, with the wall and CPU time of each and of every chain corner
+TIME := /usr/bin/time -f "%C: wall %e s, cpu %U s user and %S s system"
 test: build
 	$(PYTHON) -m pytest -q tests
-	signoff run $(DRAWN) > build/kaods_core.signoff.log 2>&1 & drawn=$$!; \
-	signoff run $(CONFIG); models=$$?; \
+	mkdir -p build/ci
+	$(TIME) -o build/ci/kaods_core.time signoff run $(DRAWN) > build/ci/kaods_core.log 2>&1 & drawn=$$!; \
+	$(TIME) -o build/ci/kaods.time signoff run $(CONFIG); models=$$?; \
 	wait $$drawn; core=$$?; \
-	cat build/kaods_core.signoff.log; \
-	test $$models -eq 0 && test $$core -eq 0
+	cat build/ci/kaods_core.log; \
+	cat build/ci/kaods.time build/ci/kaods_core.time; \
+	$(PYTHON) -m kaods.chain --times build/signoff/kaods/spec/chain; times=$$?; \
+	test $$models -eq 0 && test $$core -eq 0 && test $$times -eq 0
 
 # the main job: the whole chain at typical, printing its figures
 chain: build
