@@ -1,0 +1,154 @@
+"""Circuits and control scripts for the chain deck's steps, run by the deck
+itself through ngspice's `shell` in the run folder.
+
+ngspice's Icarus co-simulation runs only once in a session, so the band table
+and the start-up runs use copies of the deck's circuit without the logic, with
+the code held through the same standard cells. Every time and setting comes
+from kaods/chain.py, which the post script reads too.
+"""
+
+import os
+import re
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+from kaods import chain, measure, raw  # noqa: E402
+
+DECK = "run.sp"
+POINT_VECTORS = "v(tp) v(tn) v(tune_src) v(b0) v(b1) v(b2) v(code0) v(code1) v(code2) v(code3)"
+SEARCH_VECTORS = ("v(tp) v(tn) v(rfout) i(vsup) v(vcc) v(en) v(done) v(fail) v(pd) "
+                  "v(code0) v(code1) v(code2) v(code3) v(tune_src) v(b0) v(b1) v(b2) "
+                  "v(xtop.tail) v(xtop.vdet) v(xtop.vrep) "
+                  "@q.xtop.xvco.xq1.qnpn13g2[ie] @q.xtop.xvco.xq2.qnpn13g2[ie]")
+
+
+def held_code_circuit(text, code):
+    """The deck's circuit with its control block, logic and bridges taken out
+    and the code pins held at `code`."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    lines = []
+    in_control = False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+            continue
+        if in_control:
+            in_control = not low.startswith(".endc")
+            continue
+        if low.startswith("a") or re.match(r"\.model\s+\S+\s+(adc_bridge|dac_bridge|d_cosim)", low):
+            continue
+        if re.match(r"rsel\d\s", low):
+            continue
+        match = re.match(r"(vhold(\d))\s+(\S+)\s+(\S+)\s", line, re.IGNORECASE)
+        if match:
+            line = f"{match.group(1)} {match.group(3)} {match.group(4)} {{vdd*{bits[int(match.group(2))]}}}"
+        line = re.sub(r"^(rhold\d\s+\S+\s+\S+\s+)\S+", r"\g<1>1", line, flags=re.IGNORECASE)
+        lines.append(line)
+    if in_control:
+        raise SystemExit("the deck's .control block is not closed")
+    held = sum(1 for line in lines if re.match(r"vhold\d\s.*\{vdd\*[01]\}$", line, re.IGNORECASE))
+    if held != 4:
+        raise SystemExit(f"found {held} of the 4 code hold sources in the deck")
+    return "\n".join(lines) + "\n"
+
+
+def wave_text(wave):
+    return " ".join(f"{t:.6g} {v:.6g}" for t, v in wave)
+
+
+def run_lines(name, sources, step, stop, vectors, first=False):
+    # a reset brings back the deck's own options, so trap is set again after it
+    lines = [f"* {name}"]
+    if not first:
+        lines.append("reset")
+    lines.append("option method=trap")
+    lines += [f"alter @{source}[pwl] = [ {wave_text(wave)} ]" for source, wave in sources.items()]
+    lines.append(f"save {vectors}")
+    lines.append(f"tran $&{step} {stop:.6g} 0 $&{step}")
+    lines.append(f"write {name}.raw {vectors}")
+    return lines
+
+
+def write(path, text):
+    # written whole or not at all: the deck stops on a file it cannot source
+    with open(path + ".part", "w") as handle:
+        handle.write(text)
+    os.replace(path + ".part", path)
+
+
+def write_script(path, lines):
+    write(path, "*ng_script\n" + "\n".join(lines) + "\n")
+
+
+def write_circuit(path, code):
+    with open(DECK) as handle:
+        write(path, held_code_circuit(handle.read(), code))
+
+
+def read(name):
+    return raw.read(f"{name}.raw")
+
+
+def table(vdd):
+    write_circuit("chain_table.cir", chain.TABLE_CODE)
+    lines = []
+    for index, tune in enumerate(chain.TUNE_RANGE):
+        lines += run_lines(chain.table_run(tune), chain.table_sources(tune, vdd), "table_step",
+                           chain.TABLE_STOP, POINT_VECTORS, first=index == 0)
+    write_script("chain_table.ctl", lines)
+
+
+def curve(vdd):
+    *_, band = chain.read_band(read, vdd)
+    print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin")
+    lines = []
+    for tune in chain.CURVE_TUNES:
+        lines += run_lines(chain.curve_run(tune), chain.point_sources(band, tune, vdd), "table_step",
+                           chain.POINT_STOP, POINT_VECTORS)
+    write_script("chain_curve.ctl", lines)
+
+
+def search(vdd):
+    *_, band = chain.read_band(read, vdd)
+    _, tune = chain.read_tune(read, band, vdd)
+    print(f"chain: search at band {band}, vtune {tune:.4f} V")
+    lines = run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
+                      chain.SEARCH_STOP, SEARCH_VECTORS, first=True)
+    write_script("chain_search.ctl", lines)
+
+
+def edges(vdd):
+    *_, band = chain.read_band(read, vdd)
+    _, tune = chain.read_tune(read, band, vdd)
+    code = chain.searched_code(read(chain.SEARCH_RUN), vdd)
+    print(f"chain: start-up and band edges at code {code}")
+    write_circuit("chain_edges.cir", code)
+    lines = run_lines(chain.START_RUN, chain.point_sources(band, tune, vdd), "band_step",
+                      chain.STARTUP_STOP, POINT_VECTORS, first=True)
+    for tune_end in chain.TUNE_RANGE:
+        lines += run_lines(chain.edge_run(tune_end), chain.point_sources(band, tune_end, vdd), "band_step",
+                           chain.EDGE_STOP, POINT_VECTORS)
+    write_script("chain_edges.ctl", lines)
+
+
+STEPS = {"table": table, "curve": curve, "search": search, "edges": edges}
+
+
+def main():
+    if len(sys.argv) != 3 or sys.argv[1] not in STEPS:
+        raise SystemExit(f"usage: chain_steps.py {{{','.join(STEPS)}}} VDD")
+    step, vdd = sys.argv[1], float(sys.argv[2])
+    for name in (f"chain_{step}.ctl", f"chain_{step}.cir"):
+        if os.path.exists(name):
+            os.remove(name)
+    if not 0.9 < vdd < 1.5:
+        raise SystemExit(f"supply {vdd} V is not a corner's")
+    try:
+        STEPS[step](vdd)
+    except (measure.MeasureError, raw.RawFileError) as error:
+        raise SystemExit(f"chain {step}: {error}")
+
+
+if __name__ == "__main__":
+    main()
