@@ -32,6 +32,6 @@ test: build
 chain: build
 	signoff sim $(CONFIG) chain --corner tt
 
-# band sweep with half the step, against the chain's own at typical
+# the chain's start-up and band-edge runs at half their step, against its own at typical
 band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13

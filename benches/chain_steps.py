@@ -100,7 +100,7 @@ def table(vdd):
 
 
 def curve(vdd):
-    *_, band = chain.read_band(read, vdd)
+    band = chain.read_band(read, vdd)
     print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin")
     lines = []
     for tune in chain.CURVE_TUNES:
@@ -110,7 +110,7 @@ def curve(vdd):
 
 
 def search(vdd):
-    *_, band = chain.read_band(read, vdd)
+    band = chain.read_band(read, vdd)
     _, tune = chain.read_tune(read, band, vdd)
     print(f"chain: search at band {band}, vtune {tune:.4f} V")
     lines = run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
@@ -119,7 +119,7 @@ def search(vdd):
 
 
 def edges(vdd):
-    *_, band = chain.read_band(read, vdd)
+    band = chain.read_band(read, vdd)
     _, tune = chain.read_tune(read, band, vdd)
     code = chain.searched_code(read(chain.SEARCH_RUN), vdd)
     print(f"chain: start-up and band edges at code {code}")

@@ -332,10 +332,14 @@ def edge_run(tune):
     return f"chain_edge_{tune_label(tune)}"
 
 
+def read_table(read, vdd):
+    """Each band's output frequency at both tune ends; `read` gives a run's
+    waveforms by name."""
+    return [table_frequencies(read(table_run(tune)), tune, vdd) for tune in TUNE_RANGE]
+
+
 def read_band(read, vdd):
-    """Band table and its choice; `read` gives a run's waveforms by name."""
-    low, high = (table_frequencies(read(table_run(tune)), tune, vdd) for tune in TUNE_RANGE)
-    return low, high, choose_band(low, high)
+    return choose_band(*read_table(read, vdd))
 
 
 def read_tune(read, band, vdd):
@@ -358,13 +362,16 @@ def figures(read, vdd):
             return None
 
     # step 1: band table and tune curve at code 15
-    table = attempt(lambda: read_band(read, vdd))
+    table = attempt(lambda: read_table(read, vdd))
     if table is None:
         return found, problems
-    low, high, band = table
+    low, high = table
     for index in range(BANDS):
         found[f"band{index}_ghz_at_0v2"] = low[index] / 1e9
         found[f"band{index}_ghz_at_0v9"] = high[index] / 1e9
+    band = attempt(lambda: choose_band(low, high))
+    if band is None:
+        return found, problems
     found["band_run"] = band
     chosen = attempt(lambda: read_tune(read, band, vdd))
     if chosen is None:

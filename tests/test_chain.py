@@ -137,10 +137,10 @@ def growth(t, start, final=0.55, tau=0.2e-9):
     return np.where(t < start, 0.0, np.minimum(1e-3 * np.exp((t - start) / tau), final))
 
 
-def table_raw(tune):
+def table_raw(tune, shift=0.0):
     t = timeline(chain.TABLE_STOP)
     band = np.clip(((t - chain.TABLE_FIRST) // chain.TABLE_SEGMENT).astype(int), 0, 7)
-    frequency = np.array([output_ghz(b, tune) for b in range(8)])[band] * 0.5e9
+    frequency = np.array([output_ghz(b, tune, shift) for b in range(8)])[band] * 0.5e9
     run = run_of(t, frequency, np.full_like(t, 0.7), 0, tune, 15)
     for bit in range(3):
         run.vectors[f"v(b{bit})"] = VDD * ((band >> bit) & 1).astype(float)
@@ -260,3 +260,15 @@ def test_post_script_exits_nonzero_on_missing_runs(tmp_path):
                             capture_output=True, text=True)
     assert result.returncode != 0
     assert "no such raw file" in result.stderr
+
+
+
+def test_no_band_holds_in_the_run():
+    runs = synthetic_runs()
+    # every band 5 GHz higher, so even band 7 starts above 24.125 GHz
+    for tune in chain.TUNE_RANGE:
+        runs[chain.table_run(tune)] = table_raw(tune, 5.0)
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert figures["band7_ghz_at_0v9"] == pytest.approx(output_ghz(7, 0.9) + 5.0, abs=2e-3)
+    assert "band_run" not in figures
+    assert any("no band holds 24.125 GHz" in problem for problem in problems)
