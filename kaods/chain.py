@@ -401,6 +401,9 @@ def figures(read, vdd):
         result = startup_figures(run)
         result["f_start_ghz"] = f_start / 1e9
         result["code_shift_mhz"] = (f_start - np.interp(tune, CURVE_TUNES, curve)) / 1e6
+        # the search output against a fresh start at the same code: the tank
+        # keeps drifting for tens of ns after it starts
+        result["settle_shift_mhz"] = (searched["f_out_ghz"] * 1e9 - f_start) / 1e6
         return result
 
     started = attempt(start)

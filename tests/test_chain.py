@@ -200,6 +200,7 @@ def test_synthetic_chain_is_read_back():
     assert figures["code"] == 8
     assert figures["f_out_ghz"] == pytest.approx(24.105, abs=1e-3)
     assert figures["code_shift_mhz"] == pytest.approx(-20, abs=2)
+    assert figures["settle_shift_mhz"] == pytest.approx(0, abs=2)
     # edges at code 8: 24.980 and 23.230 GHz, so 730 MHz past 24.25 and 770 below 24.00
     assert figures["band_margin_mhz"] == pytest.approx(730, abs=3)
     assert figures["wake_ns"] == pytest.approx(0.5e-9 * np.log((1.2 - 0.05) / (0.02 * 1.2)) / 1e-9, abs=0.05)
