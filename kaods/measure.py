@@ -96,3 +96,21 @@ def print_figures(figures, digits=6):
             raise SystemExit(f"{name} is not finite")
     for name, value in figures.items():
         print(f"{name} = {value:.{digits}g}")
+
+
+def flip_point(values, decisions):
+    """Level where a 0/1 decision flips from 0 (below) to 1 (above), as the middle of
+    the closest pair of trials either side, and the gap between them."""
+    values = np.asarray(values, dtype=float)
+    decisions = np.asarray(decisions)
+    if values.size != decisions.size or not np.all(np.isfinite(values)):
+        raise MeasureError("trials and decisions do not pair up")
+    if not np.all((decisions == 0) | (decisions == 1)):
+        raise MeasureError("a decision is neither 0 nor 1")
+    low, high = values[decisions == 0], values[decisions == 1]
+    if low.size == 0 or high.size == 0:
+        raise MeasureError("every trial gave the same decision, so the flip lies outside them")
+    below, above = np.max(low), np.min(high)
+    if not below < above:
+        raise MeasureError("decisions are not monotonic in the level")
+    return float((below + above) / 2), float(above - below)

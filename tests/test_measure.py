@@ -74,3 +74,25 @@ def test_print_figures_refuses_nan(capsys):
     with pytest.raises(SystemExit):
         measure.print_figures({"pout_dbm": -1.5, "fund_rej_db": float("nan")})
     assert capsys.readouterr().out == ""
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_flip_point_between_closest_trials(order):
+    values = [0.25, 0.21, 0.235, 0.2425, 0.23875][::order]
+    decisions = [1, 0, 0, 1, 0][::order]
+    flip, gap = measure.flip_point(values, decisions)
+    assert flip == pytest.approx(0.240625)
+    assert gap == pytest.approx(0.00375)
+
+
+def test_flip_point_refuses_one_sided_or_crossed_trials():
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.2, 0.3], [1, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.2, 0.3], [1, 0])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.2, 0.3], [0, 2])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.2, float("nan")], [0, 1])
+    with pytest.raises(measure.MeasureError):
+        measure.flip_point([0.2, 0.3], [0])
