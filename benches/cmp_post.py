@@ -53,6 +53,13 @@ def main():
     if decisions:
         print(f"decision_ps = {1e12 * measure.worst(decisions, 'max'):.1f}")
 
+    # junction current into the input pair's well while it evaluates
+    well = raw.read(folder / "cmp_well.raw")
+    level = float(well["v(well_copy)"][0])
+    thevenin = level * (vdd - level) / (vdd * float(well["i(vwell)"][0]))
+    print(f"well_v = {float(well['v(xdut.well)'][0]):.4f}")
+    print(f"well_ua = {1e6 * (float(well['v(xdut.well)'][0]) - level) / thevenin:.4g}")
+
 
 if __name__ == "__main__":
     try:

@@ -53,8 +53,9 @@ Xbufo odec oq vcc 0 sg13g2_buf_1
 .control
 set num_threads=1
 
-* Both bisections share each trial. A trial runs 4 ns from the operating point, and
-* the decision read is the one taken at 3.5 ns, after the detector has settled.
+* Both bisections share each trial. A trial runs from the operating point, and the
+* decision read is the one taken at 3.5 ns, after the detector has settled. It is read
+* at 4.45 ns because a decision on a fraction of a millivolt can take 500 ps.
 save v(tp) v(tn) v(vdet) v(vrep) v(q) v(oinp) v(oinn) v(oq)
 let amp_lo = 0.19
 let amp_hi = 0.31
@@ -67,7 +68,7 @@ while trial < 9
   alterparam amp = $&amp_mid
   alterparam offset_in = $&offset_mid
   reset
-  tran 0.5p 4n 0 1p
+  tran 0.5p 4.45n 0 1p
   set index = $&trial
   set trialfile = threshold_{$index}.raw
   write $trialfile v(tp) v(tn) v(vdet) v(vrep) v(q) v(oinp) v(oinn) v(oq)

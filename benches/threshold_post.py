@@ -16,14 +16,15 @@ TRIALS = 9
 # the offset copy's inputs are read just before that edge
 AMPLITUDE_WINDOW = (2.5 * NS, 3.5 * NS)
 QUIET_WINDOW = (3.44 * NS, 3.49 * NS)
-DECISION_AT = 3.95 * NS
+DECISION_AT = 4.44 * NS
+# A trial right at the flip can leave q between the rails. It is read at vdd/2 as the
+# deck's bisection read it, but more than two such trials mean a comparator that fails.
+UNDECIDED_MAX = 2
 
 
 def decision(t, q, vdd):
     level = float(q[np.searchsorted(t, DECISION_AT)])
-    if vdd * 0.2 < level < vdd * 0.8:
-        raise measure.MeasureError(f"comparator output at {level:.3f} V, between the rails")
-    return int(level > vdd / 2)
+    return int(level > vdd / 2), bool(vdd * 0.2 < level < vdd * 0.8)
 
 
 def main():
@@ -31,15 +32,20 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     amplitudes, trips = [], []
     differences, flips = [], []
+    undecided = 0
     for trial in range(TRIALS):
         data = raw.read(folder / f"threshold_{trial}.raw")
         t = data.time
         tank = data["v(tp)"] - data["v(tn)"]
         amplitudes.append(measure.peak_amplitude(t, tank, *AMPLITUDE_WINDOW) / 2)
-        trips.append(decision(t, data["v(q)"], vdd))
+        for decisions, name in ((trips, "v(q)"), (flips, "v(oq)")):
+            value, between = decision(t, data[name], vdd)
+            decisions.append(value)
+            undecided += between
         _, inputs = measure.window(t, data["v(oinp)"] - data["v(oinn)"], *QUIET_WINDOW)
         differences.append(float(np.mean(inputs)))
-        flips.append(decision(t, data["v(oq)"], vdd))
+    if undecided > UNDECIDED_MAX:
+        raise measure.MeasureError(f"{undecided} decisions left between the rails")
 
     trip, trip_gap = measure.flip_point(amplitudes, trips)
     offset, offset_gap = measure.flip_point(differences, flips)
