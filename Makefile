@@ -5,7 +5,7 @@ PYTHON ?= python3
 CONFIG := signoff/kaods.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim sizing test chain chain-corners band-step mc
+.PHONY: setup build cosim sizing test chain chain-corners band-step mc crossings
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -35,3 +35,7 @@ chain: build
 # band sweep with half the step, against the chain's own at typical
 band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13
+
+# every block bench at the crossings of supply, temperature and passives, outside CI
+crossings: build
+	$(PYTHON) -m kaods.crossings

@@ -1,10 +1,4 @@
-"""Block benches at the crossings of the supply, temperature and passive ranges.
-
-`python3 -m kaods.crossings [BENCH ...]` runs each named bench (default: all) at
-every crossing through `signoff sim`, keeps each run's log in build/crossings/,
-and prints one table of every bench and crossing from those logs. A run that
-is missing, or that printed no figures, makes the script exit non-zero.
-"""
+"""Block benches at the crossings of supply, temperature and passives (`make crossings`)."""
 
 import argparse
 import re
@@ -27,8 +21,8 @@ CROSSINGS = {
 
 # the figures each bench shows in the table
 FIGURES = {
-    "core": ["pout_dbm", "fund_rej_db", "h3_rej_db", "vce_peak_v", "spur_dbc"],
-    "quiet": ["decay_db", "decay_ct_db"],
+    "core": ["pout_dbm", "fund_rej_db", "h3_rej_db", "h4_rej_db", "vce_peak_v", "spur_dbc"],
+    "quiet": ["decay_db"],
     "vco": ["amp_code0_v", "amp_full_v", "amp_step_max_pct", "startup_code0_ns",
             "band_margin_mhz", "tune_range_min_pct"],
     "tail_step": ["settle_ns", "itail_code0_ma", "itail_up_ma"],
@@ -37,7 +31,7 @@ FIGURES = {
     "threshold": ["trip_mv", "offset_mv"],
 }
 
-FIGURE_LINE = re.compile(r"^(\S+) (\S+)(?: [^:]*)?: (.*)$")
+FIGURE_LINE = re.compile(r"^(\w+) = (\S+)$")
 ROW_LINE = re.compile(r"^row (\S+), ([^:]+): (.*)$")
 
 
@@ -58,21 +52,21 @@ def run(bench, crossing):
 
 
 def read(bench, crossing):
-    """Figures and row verdicts of one run, from its log."""
+    """Figures of one run from its post script's output, and row verdicts from its log."""
     path = log_path(bench, crossing)
-    if not path.is_file():
-        return None, {}
+    posts = sorted((OUT / f"{bench}_{crossing}" / "spec" / bench).glob("*/post.log"))
+    if not path.is_file() or len(posts) != 1:
+        return {}, {}
     figures, rows = {}, {}
+    for line in posts[0].read_text().splitlines():
+        found = FIGURE_LINE.match(line)
+        if found:
+            name, value = found.groups()
+            figures[name] = f"{figures[name]} / {value}" if name in figures else value
     for line in path.read_text().splitlines():
         row = ROW_LINE.match(line)
         if row:
             rows[row.group(1)] = (row.group(2), row.group(3))
-            continue
-        found = FIGURE_LINE.match(line)
-        if found and found.group(1) == bench:
-            for pair in found.group(3).split(", "):
-                name, _, value = pair.partition("=")
-                figures[name] = value
     return figures, rows
 
 
