@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -63,3 +63,7 @@ chain: build
 # the chain's start-up and band-edge runs at half their step, against its own at typical
 band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13
+
+# every block bench at the crossings of supply, temperature and passives, outside CI
+crossings: build
+	$(PYTHON) -m kaods.crossings
