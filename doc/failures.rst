@@ -149,6 +149,25 @@ Output's own second harmonic (mended, four attempts)
     gave 4.9 dB). These are schematic core and quiet bench runs at ss_hot
     and ff_cold (run O1). Its figures at every corner are in the README.
 
+Common-mode oscillation of the drawn core (mended)
+    With the core drawn and its estimated wire loads removed, the quiet
+    bench's undriven kick at ff_cold grew into a 37.2 GHz oscillation (decay
+    -0.04 dB against 20, run S1). dcp and dcn moved together, and so did dbp
+    and dbn, so it is the T1 common-mode resonance kept up by the driver pair
+    in common mode. With only the tail's capacitance at et (about 150 fF), the
+    pair shows a negative resistance at its bases of about 70 ohm at 37 GHz
+    against the 18 ohm stoppers. The schematic without wire loads rang too,
+    at 41 GHz (run S2). Larger stoppers and damping at the centre taps did
+    not help. An RC snubber from et to gnd (16 ohm rsil, 0.6 pF cap_cmim)
+    keeps et resistive above about 20 GHz and is invisible to the
+    differential drive. Every corner then decays by 45 dB or more (run L2).
+
+Via arrays and a missed bus in the first drawing (mended)
+    KLayout's DRC refused via arrays larger than 3 by 3 at the minimum pitch
+    (Vn.b1), so the cut arrays use 0.29 um across and 0.22 um along. The first
+    doubler port stack touched the dbn bus only at a corner and LVS found dbn
+    without devices. The port strap now spans the bus.
+
 Benches
 -------
 
