@@ -54,7 +54,11 @@ test: build
 	cat build/ci/kaods_core.log; \
 	cat build/ci/kaods.time build/ci/kaods_core.time; \
 	for run in build/signoff/kaods/spec/chain/*/; do \
-	    echo "chain $$(basename $$run): wall $$(( $$(stat -c %Y $$run/post.log) - $$(stat -c %Y $$run/run.sp) )) s (CPU of the chain alone is not measured)"; \
+	    if test -f $$run/post.log; then \
+	        echo "chain $$(basename $$run): wall $$(( $$(stat -c %Y $$run/post.log) - $$(stat -c %Y $$run/run.sp) )) s, $$(grep -h '^chain: cpu' $$run/run.log || echo 'cpu not printed')"; \
+	    else \
+	        echo "chain $$(basename $$run): wall not known, the deck stopped before its post script"; \
+	    fi; \
 	done; \
 	test $$models -eq 0 && test $$core -eq 0
 

@@ -5,9 +5,10 @@ KAODS chain: whole circuit with the search logic in d_cosim
 .include $ROOT/cells/top/kaods_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* time steps, trapezoidal throughout: gear reads a free-running tank's frequency low
-.param table_step=0.5p search_step=0.5p band_step=0.25p
-.csparam table_step={table_step} search_step={search_step} band_step={band_step} vdd_level={vdd}
+* time steps, trapezoidal throughout: gear reads a free-running tank's frequency low.
+* The first search only finds the code, so it runs at a longer step.
+.param table_step=0.5p search_step=0.5p band_step=0.25p first_step=1p
+.csparam table_step={table_step} search_step={search_step} band_step={band_step} first_step={first_step} vdd_level={vdd}
 
 * detector threshold pair
 .param thr_n=0.95 thr_peak=0.17
@@ -38,8 +39,10 @@ Rb0 b0_src b0 1k
 Rb1 b1_src b1 1k
 Rb2 b2_src b2 1k
 
-* 1 GHz clock with 25 ps edges: rising edges at 0.5 ns + k ns
-Vclk clk_src 0 pulse(0 {vdd} 0.5n 25p 25p 475p 1n)
+* 1 GHz clock with 25 ps edges, rising through half the supply at 0.5 ns + k ns.
+* A smooth source sets no breakpoints: trapezoidal steps of a few attoseconds
+* onto a pulse's corners stopped the saturated VCO pair at ss_cold and ff_cold.
+Bclk clk_src 0 v = {vdd}/2*(1+tanh(14*sin(6.283185307e9*(time-0.5n))))
 Rclk clk_src clk 50
 
 * reset, enable and power-down
@@ -97,8 +100,12 @@ source chain_table.ctl
 shell python3 $ROOT/benches/chain_steps.py curve $&vdd_level
 source chain_curve.ctl
 
-* Step 2, search at the chosen band and tune on this deck's own circuit. The
-* newest circuit is number 1, so this one is now number 2.
+* Step 2, a first search in an ngspice of its own to find the code, one point
+* at that code on the table's copy, then the search at the chosen band and the
+* tune for that code on this deck's own circuit. The newest circuit is number
+* 1, so this one is now number 2.
+shell python3 $ROOT/benches/chain_steps.py first $&vdd_level
+source chain_shift.ctl
 shell python3 $ROOT/benches/chain_steps.py search $&vdd_level
 setcirc 2
 source chain_search.ctl
@@ -107,5 +114,6 @@ source chain_search.ctl
 shell python3 $ROOT/benches/chain_steps.py edges $&vdd_level
 source chain_edges.cir
 source chain_edges.ctl
+shell python3 $ROOT/benches/chain_steps.py cpu $&vdd_level
 .endc
 .end

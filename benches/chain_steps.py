@@ -9,6 +9,7 @@ from kaods/chain.py, which the post script reads too.
 
 import os
 import re
+import subprocess
 import sys
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
@@ -16,6 +17,7 @@ from kaods import chain, measure, raw  # noqa: E402
 
 DECK = "run.sp"
 POINT_VECTORS = "v(tp) v(tn) v(tune_src) v(b0) v(b1) v(b2) v(code0) v(code1) v(code2) v(code3)"
+FIRST_VECTORS = "v(done) v(fail) v(en) v(code0) v(code1) v(code2) v(code3) v(tune_src) v(b0) v(b1) v(b2)"
 SEARCH_VECTORS = ("v(tp) v(tn) v(rfout) i(vsup) v(vcc) v(en) v(done) v(fail) v(pd) "
                   "v(code0) v(code1) v(code2) v(code3) v(tune_src) v(b0) v(b1) v(b2) "
                   "v(xtop.tail) v(xtop.vdet) v(xtop.vrep) "
@@ -53,17 +55,38 @@ def held_code_circuit(text, code):
     return "\n".join(lines) + "\n"
 
 
+def logic_circuit(text, control):
+    """The deck's circuit, logic included, with its control block replaced."""
+    lines = []
+    in_control = False
+    for line in text.splitlines():
+        low = line.strip().lower()
+        if low.startswith(".control"):
+            in_control = True
+            continue
+        if in_control:
+            in_control = not low.startswith(".endc")
+            continue
+        if low == ".end":
+            continue
+        lines.append(line)
+    return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
+
+
 def wave_text(wave):
     return " ".join(f"{t:.6g} {v:.6g}" for t, v in wave)
 
 
-def run_lines(name, sources, step, stop, vectors, first=False):
-    # a reset brings back the deck's own options, so trap is set again after it
+def run_lines(name, sources, step, stop, vectors, first=False, code=None, vdd=None):
+    # a reset brings back the deck's own options and values, so trap and the
+    # code holds are set again after it
     lines = [f"* {name}"]
     if not first:
         lines.append("reset")
     lines.append("option method=trap")
     lines += [f"alter @{source}[pwl] = [ {wave_text(wave)} ]" for source, wave in sources.items()]
+    if code is not None:
+        lines += [f"alter @vhold{bit}[dc] = {vdd * ((code >> bit) & 1):.6g}" for bit in range(4)]
     lines.append(f"save {vectors}")
     lines.append(f"tran $&{step} {stop:.6g} 0 $&{step}")
     lines.append(f"write {name}.raw {vectors}")
@@ -109,9 +132,31 @@ def curve(vdd):
     write_script("chain_curve.ctl", lines)
 
 
-def search(vdd):
+def first(vdd):
+    """The first search, in an ngspice of its own: the co-simulation runs once a
+    session, and the deck's own circuit keeps it for the search."""
+    if os.path.exists("chain_shift.ctl"):
+        os.remove("chain_shift.ctl")
     band = chain.read_band(read, vdd)
     _, tune = chain.read_tune(read, band, vdd)
+    print(f"chain: first search at band {band}, vtune {tune:.4f} V")
+    control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_step",
+                        chain.FIRST_STOP, FIRST_VECTORS, first=True)
+    control.insert(-2, f"stop when v(done) > {chain.DONE_LEVEL * vdd:.6g}")
+    with open(DECK) as handle:
+        write("chain_first.cir", logic_circuit(handle.read(), control))
+    with open("chain_first.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", "chain_first.cir"], stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise SystemExit(f"chain first: ngspice stopped with exit code {result.returncode}, see chain_first.log")
+    code = chain.first_code(read(chain.FIRST_RUN), vdd)
+    print(f"chain: the first search settles on code {code}")
+    write_script("chain_shift.ctl", run_lines(chain.SHIFT_RUN, chain.point_sources(band, tune, vdd), "table_step",
+                                              chain.POINT_STOP, POINT_VECTORS, code=code, vdd=vdd))
+
+
+def search(vdd):
+    band, tune = chain.read_run_tune(read, vdd)
     print(f"chain: search at band {band}, vtune {tune:.4f} V")
     lines = run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
                       chain.SEARCH_STOP, SEARCH_VECTORS, first=True)
@@ -119,8 +164,7 @@ def search(vdd):
 
 
 def edges(vdd):
-    band = chain.read_band(read, vdd)
-    _, tune = chain.read_tune(read, band, vdd)
+    band, tune = chain.read_run_tune(read, vdd)
     code = chain.searched_code(read(chain.SEARCH_RUN), vdd)
     print(f"chain: start-up and band edges at code {code}")
     write_circuit("chain_edges.cir", code)
@@ -132,7 +176,26 @@ def edges(vdd):
     write_script("chain_edges.ctl", lines)
 
 
-STEPS = {"table": table, "curve": curve, "search": search, "edges": edges}
+def cpu(vdd):
+    """CPU time of the deck's ngspice so far, the first search's included, from
+    /proc: the shell that ngspice starts for this script may sit between them."""
+    pid = os.getppid()
+    for _ in range(3):
+        with open(f"/proc/{pid}/comm") as handle:
+            if handle.read().strip() == "ngspice":
+                break
+        with open(f"/proc/{pid}/stat") as handle:
+            pid = int(handle.read().rsplit(")", 1)[1].split()[1])
+    else:
+        raise SystemExit("chain cpu: no ngspice among this script's parents")
+    with open(f"/proc/{pid}/stat") as handle:
+        fields = handle.read().rsplit(")", 1)[1].split()
+    # utime, stime, cutime and cstime, fields 14 to 17 of stat
+    ticks = sum(int(field) for field in fields[11:15])
+    print(f"chain: cpu {ticks / os.sysconf('SC_CLK_TCK'):.0f} s in ngspice, the first search included")
+
+
+STEPS = {"table": table, "curve": curve, "first": first, "search": search, "edges": edges, "cpu": cpu}
 
 
 def main():

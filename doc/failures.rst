@@ -218,3 +218,27 @@ Time step too small at typical
     33 ns in run F1 on a doubler device with a vanishing time step. Variants with a
     0.5 ps step limit, or with abstol 1e-13, ran through; the chain deck uses
     abstol 1e-13, which costs less time.
+
+Search output below the band at typical
+    The first clean-clone run of the three-step chain searched at band 4 and
+    vtune 0.606 V, read off the code-15 curve, and landed at 23.944 GHz at tt
+    with code 4. Two held-code runs at that band and tune (schematic, tt,
+    outside CI) gave 24.124 GHz at code 15 with 0.878 V of swing and
+    23.968 GHz at code 4 with 0.572 V: the varactors' mean capacitance
+    falls as the swing grows, so code 15 runs about 0.5 MHz per mV of swing
+    above the searched code. Both drift a further 20 MHz down over 20 ns. The
+    chain now runs a first search at the code-15 tune to find the code, reads
+    one point at that code, moves the code-15 curve by the shift it shows and
+    searches again at the tune for 24.125 GHz.
+
+Time step too small at the clock's corners
+    In the same run the ss_cold search stopped at 38.5 ns and the ff_cold
+    band table at 2.5 ns, each on an HBT of the VCO or the core with a time
+    step of 6e-25 s, both at a rising corner of the clock's pulse. The
+    trapezoidal steps of 0.5 ps landed a few attoseconds short of the corner,
+    and the step onto it did not converge with the pair saturated (1.3 V of
+    swing at code 15 and ff_cold). On the ff_cold table run the options
+    itl4=100, xmu=0.49, gmin=1e-10, rshunt=1e12, reltol=1e-3, abstol=1e-12 and
+    minbreak=5e-14 each stopped at the same point, and the run without a
+    clock went through. The chain's clock is now a smooth source with the
+    same 25 ps edges and no corners, and both ff_cold table runs go through.

@@ -35,6 +35,13 @@ TABLE_STOP = TABLE_FIRST + BANDS * TABLE_SEGMENT
 POINT_WINDOW = (2.25 * NS, 3.0 * NS)
 POINT_STOP = POINT_WINDOW[1]
 
+# A first search at the code-15 tune finds the code, and one point at that code
+# gives the tune's shift: the varactors' capacitance falls with the swing, so
+# code 15 runs 150 MHz or more above the searched code at typical. The first
+# search stops once done is high; the search itself finishes within 50 ns.
+FIRST_STOP = 3.2 * NS + 50 * NS
+DONE_LEVEL = 0.9
+
 # search
 RESET_AT = 1.2 * NS
 EN_AT = 3.2 * NS
@@ -110,10 +117,16 @@ def point_sources(band, tune, vdd):
     return sources
 
 
-def search_sources(band, tune, vdd):
+def first_sources(band, tune, vdd):
     sources = point_sources(band, tune, vdd)
     sources["vrst"] = step_wave([vdd], [RESET_AT], 0.0)
     sources["ven"] = step_wave([vdd], [EN_AT], 0.0)
+    sources["vpd"] = held(0.0)
+    return sources
+
+
+def search_sources(band, tune, vdd):
+    sources = first_sources(band, tune, vdd)
     sources["vpd"] = step_wave([vdd, 0.0], [PD_AT, PD_RELEASE], 0.0)
     return sources
 
@@ -249,6 +262,16 @@ def wake_time(t, tail, steady, period, release=PD_RELEASE):
     return float(grid[outside[-1] + 1] - release)
 
 
+def first_code(run, vdd):
+    """Code of the first search, read where the run stopped, once done was high."""
+    end = run.time[-1]
+    if logic_level(run, "v(done)", end, vdd) != 1:
+        raise ChainError(f"the first search is not done by {end / NS:.1f} ns")
+    if logic_level(run, "v(fail)", end, vdd):
+        raise ChainError("the first search failed: no code clears the threshold")
+    return sum(logic_level(run, f"v(code{bit})", end, vdd) << bit for bit in range(4))
+
+
 def searched_code(run, vdd):
     check_span(run, SEARCH_STOP, "search")
     return sum(logic_level(run, f"v(code{bit})", PD_AT - 0.5 * NS, vdd) << bit for bit in range(4))
@@ -316,6 +339,8 @@ def edge_frequency(run, band, tune, vdd, code, where):
 
 # run files and the choice made from them
 
+FIRST_RUN = "chain_first"
+SHIFT_RUN = "chain_shift"
 SEARCH_RUN = "chain_search"
 START_RUN = "chain_start"
 
@@ -348,6 +373,28 @@ def read_tune(read, band, vdd):
     return curve, tune_for(CURVE_TUNES, curve)
 
 
+def shifted_tune(curve, tune, f_at_code):
+    """Tune for TARGET at the first search's code: the code-15 curve moved by
+    the shift that one point at that code shows."""
+    shift = f_at_code - float(np.interp(tune, CURVE_TUNES, curve))
+    return shift, tune_for(CURVE_TUNES, curve, target=TARGET - shift)
+
+
+def read_first(read, band, curve, tune, vdd):
+    """The first search's code, the shift at that code and the tune of the search."""
+    code = first_code(read(FIRST_RUN), vdd)
+    f_at_code = point_frequency(read(SHIFT_RUN), band, tune, vdd, code, f"point at code {code}")
+    shift, tune_run = shifted_tune(curve, tune, f_at_code)
+    return code, shift, tune_run
+
+
+def read_run_tune(read, vdd):
+    """Band and tune of the search, from step 1 and the first search."""
+    band = read_band(read, vdd)
+    curve, tune = read_tune(read, band, vdd)
+    return band, read_first(read, band, curve, tune, vdd)[2]
+
+
 def figures(read, vdd):
     """Every figure of the three steps, and the reasons the run fails. A step
     whose input is missing is not read, and its figures stay out."""
@@ -376,11 +423,18 @@ def figures(read, vdd):
     chosen = attempt(lambda: read_tune(read, band, vdd))
     if chosen is None:
         return found, problems
-    curve, tune = chosen
+    curve, tune_code15 = chosen
     found.update({f"tune_ghz_at_{tune_label(point)}": f / 1e9 for point, f in zip(CURVE_TUNES, curve)})
+    found["vtune_code15"] = tune_code15
+
+    # step 2: the first search and the tune at its code, then the search in band
+    first = attempt(lambda: read_first(read, band, curve, tune_code15, vdd))
+    if first is None:
+        return found, problems
+    found["code_first"], shift, tune = first
+    found["shift_first_mhz"] = shift / 1e6
     found["vtune_run"] = tune
 
-    # step 2: the search in band
     def search():
         run = read(SEARCH_RUN)
         check_settings(run, band, tune, vdd, TABLE_CODE, "search", at=EN_AT)

@@ -52,17 +52,20 @@ def run(bench, crossing):
 
 
 def read(bench, crossing):
-    """Figures of one run from its post script's output, and row verdicts from its log."""
+    """Figures of one run from its post scripts' output, and row verdicts from its log.
+    A bench with rows of its own at other settings runs there too, and its
+    figures join with a slash."""
     path = log_path(bench, crossing)
     posts = sorted((OUT / f"{bench}_{crossing}" / "spec" / bench).glob("*/post.log"))
-    if not path.is_file() or len(posts) != 1:
+    if not path.is_file() or not posts:
         return {}, {}
     figures, rows = {}, {}
-    for line in posts[0].read_text().splitlines():
-        found = FIGURE_LINE.match(line)
-        if found:
-            name, value = found.groups()
-            figures[name] = f"{figures[name]} / {value}" if name in figures else value
+    for post in posts:
+        for line in post.read_text().splitlines():
+            found = FIGURE_LINE.match(line)
+            if found:
+                name, value = found.groups()
+                figures[name] = f"{figures[name]} / {value}" if name in figures else value
     for line in path.read_text().splitlines():
         row = ROW_LINE.match(line)
         if row:

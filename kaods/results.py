@@ -1,7 +1,8 @@
-"""Results table for the README from a sign-off run's spec/values.csv.
+"""Results table for the README from sign-off runs' spec/values.csv.
 
-`python3 -m kaods.results build/signoff/kaods/spec/values.csv RUN` prints a
-Markdown table, the worst value of each row at each corner.
+`python3 -m kaods.results RUN build/signoff/kaods/spec/values.csv
+build/signoff/kaods_core/spec/values.csv` prints a Markdown table, the worst
+value of each row at each corner, one line for each configuration's row.
 """
 
 import csv
@@ -13,12 +14,16 @@ from kaods import measure
 
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
-SOURCE = {"schematic": "schematic", "configured": "logic (Icarus)"}
+SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic (Icarus)"}
+CONFIGURATIONS = {
+    "kaods": ("signoff/kaods.limits.toml", "signoff/kaods.toml"),
+    "kaods_core": ("signoff/kaods_core.limits.toml",),
+}
 
 
-def rows():
+def rows(configuration):
     specs = []
-    for name in ("signoff/kaods.limits.toml", "signoff/kaods.toml"):
+    for name in CONFIGURATIONS[configuration]:
         with open(ROOT / name, "rb") as handle:
             specs += tomllib.load(handle).get("spec", [])
     return specs
@@ -36,29 +41,48 @@ def limit_text(spec):
     return text
 
 
-def table(values_path, run):
+def read_values(path):
     values = {}
-    with open(values_path, newline="") as handle:
+    with open(path, newline="") as handle:
         for record in csv.DictReader(handle):
             values.setdefault(record["row"], []).append(record)
+    return values
 
-    lines = [f"| Row | Limit | Unit | {' | '.join(CORNERS)} | Source |",
-             "|---|---|---|" + "---|" * len(CORNERS) + "---|"]
-    for spec in rows():
-        found = values.get(spec["name"], [])
-        kind = "min" if "min" in spec else "max"
-        cells = []
-        for corner in CORNERS:
-            here = [float(r["value"]) for r in found if r["where"] == corner]
-            cells.append(f"{measure.worst(here, kind):.4g}" if here else "")
-        special = [r for r in found if r["where"] not in CORNERS]
-        if special:
-            cells[0] = f"{float(special[0]['value']):.4g} ({special[0]['where']})"
-        source = SOURCE.get(found[0]["netlist"], found[0]["netlist"]) + f", {run}" if found else "no figure in this run"
-        lines.append(f"| {spec['name']} | {limit_text(spec)} | {spec.get('unit', '')} | "
-                     + " | ".join(cells) + f" | {source} |")
+
+def configuration_of(path):
+    """Configuration a values.csv belongs to, from its folder build/signoff/NAME/spec."""
+    name = Path(path).resolve().parents[1].name
+    if name not in CONFIGURATIONS:
+        raise SystemExit(f"results: {path} is not under build/signoff/NAME/spec for a known configuration")
+    return name
+
+
+def table(run, paths):
+    lines = [f"| Row | Configuration | Limit | Unit | {' | '.join(CORNERS)} | Source |",
+             "|---|---|---|---|" + "---|" * len(CORNERS) + "---|"]
+    for path in paths:
+        configuration = configuration_of(path)
+        values = read_values(path)
+        for spec in rows(configuration):
+            found = values.get(spec["name"], [])
+            kind = "min" if "min" in spec else "max"
+            cells = []
+            for corner in CORNERS:
+                here = [float(r["value"]) for r in found if r["where"] == corner]
+                cells.append(f"{measure.worst(here, kind):.4g}" if here else "")
+            special = [r for r in found if r["where"] not in CORNERS]
+            if special:
+                cells[0] = f"{float(special[0]['value']):.4g} ({special[0]['where']})"
+            if found:
+                source = SOURCE.get(found[0]["netlist"], found[0]["netlist"]) + f", {run}"
+            else:
+                source = "no figure in this run"
+            lines.append(f"| {spec['name']} | {configuration} | {limit_text(spec)} | {spec.get('unit', '')} | "
+                         + " | ".join(cells) + f" | {source} |")
     return "\n".join(lines)
 
 
 if __name__ == "__main__":
-    print(table(sys.argv[1], sys.argv[2]))
+    if len(sys.argv) < 3:
+        raise SystemExit("usage: python3 -m kaods.results RUN VALUES.csv [VALUES.csv ...]")
+    print(table(sys.argv[1], sys.argv[2:]))

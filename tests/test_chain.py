@@ -105,7 +105,9 @@ def test_output_outside_band_fails(frequency):
 #
 # The synthetic chain tunes linearly: the output is 27.9 - 0.58 band - 2.5 (vtune - 0.2) GHz
 # at code 15, so band 5 holds 24.125 GHz with the most margin (875 MHz) at vtune 0.55 V.
-# The searched code 8 runs 20 MHz lower.
+# The searched code 8 runs 20 MHz lower, so the search runs at 0.542 V.
+
+TUNE_RUN = 0.55 - 0.02 / 2.5
 
 
 def output_ghz(band, tune, shift=0.0):
@@ -153,6 +155,21 @@ def point_raw(band, tune, code, stop, shift=0.0):
     return run_of(t, frequency, growth(t, chain.KICK_AT), band, tune, code)
 
 
+def first_raw(code=8, done=True, fail=False):
+    t = np.arange(0, 36.6e-9, 1e-12)
+    done_at = 36.5e-9
+    step = lambda at: np.where(t >= at, VDD, 0.0)  # noqa: E731
+    extra = {
+        "v(en)": step(chain.EN_AT),
+        "v(done)": step(done_at) if done else np.zeros_like(t),
+        "v(fail)": step(done_at) if fail else np.zeros_like(t),
+    }
+    run = run_of(t, np.full_like(t, 12e9), np.full_like(t, 0.55), 5, 0.55, code, extra)
+    for bit, level in enumerate(bits_of(code, 4)):
+        run.vectors[f"v(code{bit})"] = np.where(t >= done_at, VDD * level, VDD)
+    return run
+
+
 def search_raw(f_out_ghz, tail_back=1.0):
     t = timeline(chain.SEARCH_STOP)
     done_at = 36.5e-9
@@ -174,7 +191,7 @@ def search_raw(f_out_ghz, tail_back=1.0):
         "i(@q.xtop.xvco.xq1.qnpn13g2[ie])": -tail / 2,
         "i(@q.xtop.xvco.xq2.qnpn13g2[ie])": -tail / 2,
     }
-    run = run_of(t, np.full_like(t, f_out_ghz * 0.5e9), envelope, 5, 0.55, 8, extra)
+    run = run_of(t, np.full_like(t, f_out_ghz * 0.5e9), envelope, 5, TUNE_RUN, 8, extra)
     # code 15 from reset until done, then the searched code 8
     for bit, level in enumerate(bits_of(8, 4)):
         run.vectors[f"v(code{bit})"] = np.where(t >= done_at, VDD * level, VDD)
@@ -185,8 +202,10 @@ def synthetic_runs(search=None):
     runs = {chain.table_run(tune): table_raw(tune) for tune in chain.TUNE_RANGE}
     for tune in chain.CURVE_TUNES:
         runs[chain.curve_run(tune)] = point_raw(5, tune, 15, chain.POINT_STOP)
-    runs[chain.SEARCH_RUN] = search or search_raw(output_ghz(5, 0.55, -0.02))
-    runs[chain.START_RUN] = point_raw(5, 0.55, 8, chain.STARTUP_STOP, -0.02)
+    runs[chain.FIRST_RUN] = first_raw()
+    runs[chain.SHIFT_RUN] = point_raw(5, 0.55, 8, chain.POINT_STOP, -0.02)
+    runs[chain.SEARCH_RUN] = search or search_raw(output_ghz(5, TUNE_RUN, -0.02))
+    runs[chain.START_RUN] = point_raw(5, TUNE_RUN, 8, chain.STARTUP_STOP, -0.02)
     for tune in chain.TUNE_RANGE:
         runs[chain.edge_run(tune)] = point_raw(5, tune, 8, chain.EDGE_STOP, -0.02)
     return runs
@@ -196,15 +215,52 @@ def test_synthetic_chain_is_read_back():
     figures, problems = chain.figures(synthetic_runs().__getitem__, VDD)
     assert problems == []
     assert figures["band_run"] == 5
-    assert figures["vtune_run"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["vtune_code15"] == pytest.approx(0.55, abs=1e-3)
+    assert figures["code_first"] == 8
+    assert figures["shift_first_mhz"] == pytest.approx(-20, abs=2)
+    assert figures["vtune_run"] == pytest.approx(TUNE_RUN, abs=1e-3)
     assert figures["code"] == 8
-    assert figures["f_out_ghz"] == pytest.approx(24.105, abs=1e-3)
+    assert figures["f_out_ghz"] == pytest.approx(24.125, abs=1e-3)
     assert figures["code_shift_mhz"] == pytest.approx(-20, abs=2)
     assert figures["settle_shift_mhz"] == pytest.approx(0, abs=2)
     # edges at code 8: 24.980 and 23.230 GHz, so 730 MHz past 24.25 and 770 below 24.00
     assert figures["band_margin_mhz"] == pytest.approx(730, abs=3)
     assert figures["wake_ns"] == pytest.approx(0.5e-9 * np.log((1.2 - 0.05) / (0.02 * 1.2)) / 1e-9, abs=0.05)
     assert figures["pdc_mw"] == pytest.approx(18.0, rel=1e-3)
+
+
+def test_shifted_tune_follows_the_code():
+    # a curve falling 2.5 GHz/V, and a code that runs 100 MHz lower at 0.55 V
+    tunes = np.array(chain.CURVE_TUNES)
+    curve = (27.9 - 0.58 * 5 - 2.5 * (tunes - 0.2)) * 1e9
+    shift, tune = chain.shifted_tune(curve, 0.55, 24.025e9)
+    assert shift == pytest.approx(-100e6, abs=1e3)
+    assert tune == pytest.approx(0.55 - 0.1 / 2.5, abs=1e-4)
+    # a code that runs higher moves the tune the other way
+    _, tune = chain.shifted_tune(curve, 0.55, 24.225e9)
+    assert tune == pytest.approx(0.55 + 0.1 / 2.5, abs=1e-4)
+
+
+def test_first_search_not_done_fails():
+    runs = synthetic_runs()
+    runs[chain.FIRST_RUN] = first_raw(done=False)
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert "vtune_run" not in figures
+    assert any("first search is not done" in problem for problem in problems)
+
+
+def test_first_search_that_fails_is_refused():
+    runs = synthetic_runs()
+    runs[chain.FIRST_RUN] = first_raw(code=15, fail=True)
+    _, problems = chain.figures(runs.__getitem__, VDD)
+    assert any("first search failed" in problem for problem in problems)
+
+
+def test_point_at_the_wrong_code_fails():
+    runs = synthetic_runs()
+    runs[chain.SHIFT_RUN] = point_raw(5, 0.55, 15, chain.POINT_STOP)
+    _, problems = chain.figures(runs.__getitem__, VDD)
+    assert any("code 15" in problem and "not band 5" in problem for problem in problems)
 
 
 def test_search_outside_band_fails():
