@@ -100,12 +100,14 @@ source chain_table.ctl
 shell python3 $ROOT/benches/chain_steps.py curve $&vdd_level
 source chain_curve.ctl
 
-* Step 2, a first search in an ngspice of its own to find the code, one point
+* Step 2, a first search in an ngspice of its own to find the code, two points
 * at that code on the table's copy, then the search at the chosen band and the
 * tune for that code on this deck's own circuit. The newest circuit is number
 * 1, so this one is now number 2.
 shell python3 $ROOT/benches/chain_steps.py first $&vdd_level
 source chain_shift.ctl
+shell python3 $ROOT/benches/chain_steps.py shift $&vdd_level
+source chain_shift_2.ctl
 shell python3 $ROOT/benches/chain_steps.py search $&vdd_level
 setcirc 2
 source chain_search.ctl

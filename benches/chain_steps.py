@@ -142,6 +142,8 @@ def first(vdd):
     print(f"chain: first search at band {band}, vtune {tune:.4f} V")
     control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_step",
                         chain.FIRST_STOP, FIRST_VECTORS, first=True)
+    # the code alone is wanted here, and the looser tolerance takes 40% fewer steps
+    control[control.index("option method=trap")] = "option method=trap reltol=1e-3"
     control.insert(-2, f"stop when v(done) > {chain.DONE_LEVEL * vdd:.6g}")
     with open(DECK) as handle:
         write("chain_first.cir", logic_circuit(handle.read(), control))
@@ -151,8 +153,20 @@ def first(vdd):
         raise SystemExit(f"chain first: ngspice stopped with exit code {result.returncode}, see chain_first.log")
     code = chain.first_code(read(chain.FIRST_RUN), vdd)
     print(f"chain: the first search settles on code {code}")
-    write_script("chain_shift.ctl", run_lines(chain.SHIFT_RUN, chain.point_sources(band, tune, vdd), "table_step",
+    write_script("chain_shift.ctl", run_lines(chain.SHIFT_RUNS[0], chain.point_sources(band, tune, vdd), "table_step",
                                               chain.POINT_STOP, POINT_VECTORS, code=code, vdd=vdd))
+
+
+def shift(vdd):
+    if os.path.exists("chain_shift_2.ctl"):
+        os.remove("chain_shift_2.ctl")
+    band = chain.read_band(read, vdd)
+    curve, tune = chain.read_tune(read, band, vdd)
+    code, moved, tune_second, _ = chain.read_first(read, band, curve, tune, vdd)
+    print(f"chain: code {code} runs {moved / 1e6:.1f} MHz from code 15 at vtune {tune:.4f} V; "
+          f"second point at {tune_second:.4f} V")
+    write_script("chain_shift_2.ctl", run_lines(chain.SHIFT_RUNS[1], chain.point_sources(band, tune_second, vdd),
+                                                "table_step", chain.POINT_STOP, POINT_VECTORS, code=code, vdd=vdd))
 
 
 def search(vdd):
@@ -195,7 +209,8 @@ def cpu(vdd):
     print(f"chain: cpu {ticks / os.sysconf('SC_CLK_TCK'):.0f} s in ngspice, the first search included")
 
 
-STEPS = {"table": table, "curve": curve, "first": first, "search": search, "edges": edges, "cpu": cpu}
+STEPS = {"table": table, "curve": curve, "first": first, "shift": shift, "search": search, "edges": edges,
+         "cpu": cpu}
 
 
 def main():

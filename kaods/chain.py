@@ -35,10 +35,11 @@ TABLE_STOP = TABLE_FIRST + BANDS * TABLE_SEGMENT
 POINT_WINDOW = (2.25 * NS, 3.0 * NS)
 POINT_STOP = POINT_WINDOW[1]
 
-# A first search at the code-15 tune finds the code, and one point at that code
-# gives the tune's shift: the varactors' capacitance falls with the swing, so
-# code 15 runs 150 MHz or more above the searched code at typical. The first
-# search stops once done is high; the search itself finishes within 50 ns.
+# A first search at the code-15 tune finds the code, and two points at that code
+# give its tune: the varactors' capacitance falls with the swing, so code 15
+# runs 150 MHz or more above the searched code at typical, and by an amount
+# that changes along the curve. The first search stops once done is high; the
+# search itself finishes within 50 ns.
 FIRST_STOP = 3.2 * NS + 50 * NS
 DONE_LEVEL = 0.9
 
@@ -340,7 +341,7 @@ def edge_frequency(run, band, tune, vdd, code, where):
 # run files and the choice made from them
 
 FIRST_RUN = "chain_first"
-SHIFT_RUN = "chain_shift"
+SHIFT_RUNS = ("chain_shift_1", "chain_shift_2")
 SEARCH_RUN = "chain_search"
 START_RUN = "chain_start"
 
@@ -374,25 +375,45 @@ def read_tune(read, band, vdd):
 
 
 def shifted_tune(curve, tune, f_at_code):
-    """Tune for TARGET at the first search's code: the code-15 curve moved by
-    the shift that one point at that code shows."""
+    """First guess of the tune for TARGET at the first search's code: the
+    code-15 curve moved by the shift that one point at that code shows."""
     shift = f_at_code - float(np.interp(tune, CURVE_TUNES, curve))
     return shift, tune_for(CURVE_TUNES, curve, target=TARGET - shift)
 
 
+def secant_tune(first, second, target=TARGET, limits=TUNE_RANGE):
+    """Tune for the target on the line through two (tune, frequency) points of
+    one code, clamped to the tune range."""
+    (tune_a, f_a), (tune_b, f_b) = first, second
+    if tune_a == tune_b or f_a == f_b:
+        return float(np.clip(tune_b, *limits))
+    return float(np.clip(tune_a + (target - f_a) * (tune_b - tune_a) / (f_b - f_a), *limits))
+
+
 def read_first(read, band, curve, tune, vdd):
-    """The first search's code, the shift at that code and the tune of the search."""
+    """The first search's code and its two points: at the code-15 tune, and at
+    the tune that the shift there gives. Returns the code, that shift, the
+    second point's tune and the tune of the search."""
     code = first_code(read(FIRST_RUN), vdd)
-    f_at_code = point_frequency(read(SHIFT_RUN), band, tune, vdd, code, f"point at code {code}")
-    shift, tune_run = shifted_tune(curve, tune, f_at_code)
-    return code, shift, tune_run
+    f_first = point_frequency(read(SHIFT_RUNS[0]), band, tune, vdd, code, f"point at code {code}")
+    shift, tune_second = shifted_tune(curve, tune, f_first)
+    return code, shift, tune_second, f_first
+
+
+def read_second(read, band, tune, tune_second, f_first, code, vdd):
+    f_second = point_frequency(read(SHIFT_RUNS[1]), band, tune_second, vdd, code,
+                               f"second point at code {code}")
+    return f_second, secant_tune((tune, f_first), (tune_second, f_second))
 
 
 def read_run_tune(read, vdd):
     """Band and tune of the search, from step 1 and the first search."""
     band = read_band(read, vdd)
     curve, tune = read_tune(read, band, vdd)
-    return band, read_first(read, band, curve, tune, vdd)[2]
+    code, _, tune_second, f_first = read_first(read, band, curve, tune, vdd)
+    return band, read_second(read, band, tune, tune_second, f_first, code, vdd)[1]
+
+
 
 
 def figures(read, vdd):
@@ -431,8 +452,15 @@ def figures(read, vdd):
     first = attempt(lambda: read_first(read, band, curve, tune_code15, vdd))
     if first is None:
         return found, problems
-    found["code_first"], shift, tune = first
+    code_first, shift, tune_second, f_first = first
+    found["code_first"] = code_first
     found["shift_first_mhz"] = shift / 1e6
+    found["vtune_second"] = tune_second
+    second = attempt(lambda: read_second(read, band, tune_code15, tune_second, f_first, code_first, vdd))
+    if second is None:
+        return found, problems
+    f_second, tune = second
+    found["f_second_ghz"] = f_second / 1e9
     found["vtune_run"] = tune
 
     def search():

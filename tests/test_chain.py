@@ -203,7 +203,8 @@ def synthetic_runs(search=None):
     for tune in chain.CURVE_TUNES:
         runs[chain.curve_run(tune)] = point_raw(5, tune, 15, chain.POINT_STOP)
     runs[chain.FIRST_RUN] = first_raw()
-    runs[chain.SHIFT_RUN] = point_raw(5, 0.55, 8, chain.POINT_STOP, -0.02)
+    runs[chain.SHIFT_RUNS[0]] = point_raw(5, 0.55, 8, chain.POINT_STOP, -0.02)
+    runs[chain.SHIFT_RUNS[1]] = point_raw(5, TUNE_RUN, 8, chain.POINT_STOP, -0.02)
     runs[chain.SEARCH_RUN] = search or search_raw(output_ghz(5, TUNE_RUN, -0.02))
     runs[chain.START_RUN] = point_raw(5, TUNE_RUN, 8, chain.STARTUP_STOP, -0.02)
     for tune in chain.TUNE_RANGE:
@@ -241,6 +242,33 @@ def test_shifted_tune_follows_the_code():
     assert tune == pytest.approx(0.55 + 0.1 / 2.5, abs=1e-4)
 
 
+def test_secant_tune_between_two_points():
+    # 23.905 GHz at 0.59 V and 24.261 GHz at 0.525 V: 24.125 GHz lies 61.8% of the way
+    tune = chain.secant_tune((0.59, 23.905e9), (0.525, 24.261e9))
+    assert tune == pytest.approx(0.59 - 0.618 * 0.065, abs=1e-3)
+    # the same points in the other order give the same tune
+    assert chain.secant_tune((0.525, 24.261e9), (0.59, 23.905e9)) == pytest.approx(tune, abs=1e-9)
+
+
+def test_secant_tune_beyond_the_points_is_clamped():
+    # both points below the target on a curve falling 1 GHz/V: the line reaches it at 0.1 V
+    assert chain.secant_tune((0.4, 23.825e9), (0.3, 23.925e9)) == pytest.approx(0.2)
+    # equal points give the second point's tune
+    assert chain.secant_tune((0.4, 24.0e9), (0.4, 24.0e9)) == pytest.approx(0.4)
+
+
+def test_second_point_moves_the_tune():
+    # the code runs 40 MHz lower at the second point than the first predicts,
+    # so the search's tune moves on along the line through both points
+    runs = synthetic_runs()
+    runs[chain.SHIFT_RUNS[1]] = point_raw(5, TUNE_RUN, 8, chain.POINT_STOP, -0.06)
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert figures["vtune_second"] == pytest.approx(TUNE_RUN, abs=1e-4)
+    assert figures["f_second_ghz"] == pytest.approx(24.085, abs=1e-3)
+    # line through (0.55, 24.105) and (0.542, 24.085): 24.125 GHz at 0.558 V
+    assert figures["vtune_run"] == pytest.approx(0.558, abs=1e-3)
+
+
 def test_first_search_not_done_fails():
     runs = synthetic_runs()
     runs[chain.FIRST_RUN] = first_raw(done=False)
@@ -258,7 +286,7 @@ def test_first_search_that_fails_is_refused():
 
 def test_point_at_the_wrong_code_fails():
     runs = synthetic_runs()
-    runs[chain.SHIFT_RUN] = point_raw(5, 0.55, 15, chain.POINT_STOP)
+    runs[chain.SHIFT_RUNS[0]] = point_raw(5, 0.55, 15, chain.POINT_STOP)
     _, problems = chain.figures(runs.__getitem__, VDD)
     assert any("code 15" in problem and "not band 5" in problem for problem in problems)
 
