@@ -70,97 +70,97 @@ XMD3N2 dm3 c3 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u 
 * Every unit is a source of 6 fingers at about 5.7 uA/um, with vdsat 0.12 to 0.13 V
 * (lv_nmos.csv ss_cold, l 0.26 and 0.5), and its own switch, so it stays in saturation
 * with the tail at 0.19 V. Off units steer to the dump, not open, to keep the line quiet.
-* A fixed leg of 17 units and a 60 uA step keep one code within 8% at ss_hot's code 0
-* and code 1 at ff_cold under 0.8 V, with the widest full scale that allows.
+* A fixed leg of 17 units keeps one code within 8% at ss_hot's code 0. The 65 uA unit
+* sets full scale above 0.7 V at the slow corners; code 1 at ff_cold stays under 0.8 V.
 
-* fixed leg, 17 units of 60 uA, on unless pd
-XMSF0 tail pdb sF0 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF0 sF0 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF1 tail pdb sF1 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF1 sF1 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF2 tail pdb sF2 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF2 sF2 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF3 tail pdb sF3 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF3 sF3 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF4 tail pdb sF4 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF4 sF4 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF5 tail pdb sF5 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF5 sF5 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF6 tail pdb sF6 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF6 sF6 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF7 tail pdb sF7 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF7 sF7 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF8 tail pdb sF8 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF8 sF8 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF9 tail pdb sF9 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF9 sF9 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF10 tail pdb sF10 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF10 sF10 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF11 tail pdb sF11 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF11 sF11 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF12 tail pdb sF12 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF12 sF12 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF13 tail pdb sF13 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF13 sF13 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF14 tail pdb sF14 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF14 sF14 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF15 tail pdb sF15 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF15 sF15 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMSF16 tail pdb sF16 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
-XMCF16 sF16 line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
+* fixed leg, 17 units of 65 uA, on unless pd
+XMSF0 tail pdb sF0 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF0 sF0 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF1 tail pdb sF1 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF1 sF1 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF2 tail pdb sF2 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF2 sF2 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF3 tail pdb sF3 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF3 sF3 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF4 tail pdb sF4 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF4 sF4 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF5 tail pdb sF5 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF5 sF5 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF6 tail pdb sF6 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF6 sF6 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF7 tail pdb sF7 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF7 sF7 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF8 tail pdb sF8 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF8 sF8 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF9 tail pdb sF9 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF9 sF9 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF10 tail pdb sF10 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF10 sF10 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF11 tail pdb sF11 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF11 sF11 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF12 tail pdb sF12 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF12 sF12 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF13 tail pdb sF13 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF13 sF13 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF14 tail pdb sF14 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF14 sF14 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF15 tail pdb sF15 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF15 sF15 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMSF16 tail pdb sF16 gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
+XMCF16 sF16 line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
 
 * bit 0, 1 unit
-XMS0a tail en0 s0a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMS0a tail en0 s0a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT0a dump dm0 s0a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC0a s0a line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
+XMC0a s0a line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
 
 * bit 1, 2 units
-XMS1a tail en1 s1a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMS1a tail en1 s1a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT1a dump dm1 s1a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC1a s1a line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS1b tail en1 s1b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC1a s1a line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS1b tail en1 s1b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT1b dump dm1 s1b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC1b s1b line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
+XMC1b s1b line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
 
 * bit 2, 4 units
-XMS2a tail en2 s2a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMS2a tail en2 s2a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT2a dump dm2 s2a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC2a s2a line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS2b tail en2 s2b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC2a s2a line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS2b tail en2 s2b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT2b dump dm2 s2b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC2b s2b line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS2c tail en2 s2c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC2b s2b line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS2c tail en2 s2c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT2c dump dm2 s2c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC2c s2c line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS2d tail en2 s2d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC2c s2c line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS2d tail en2 s2d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT2d dump dm2 s2d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC2d s2d line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
+XMC2d s2d line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
 
 * bit 3, 8 units
-XMS3a tail en3 s3a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMS3a tail en3 s3a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3a dump dm3 s3a gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3a s3a line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3b tail en3 s3b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3a s3a line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3b tail en3 s3b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3b dump dm3 s3b gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3b s3b line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3c tail en3 s3c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3b s3b line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3c tail en3 s3c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3c dump dm3 s3c gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3c s3c line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3d tail en3 s3d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3c s3c line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3d tail en3 s3d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3d dump dm3 s3d gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3d s3d line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3e tail en3 s3e gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3d s3d line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3e tail en3 s3e gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3e dump dm3 s3e gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3e s3e line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3f tail en3 s3f gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3e s3e line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3f tail en3 s3f gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3f dump dm3 s3f gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3f s3f line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3g tail en3 s3g gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3f s3f line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3g tail en3 s3g gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3g dump dm3 s3g gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3g s3g line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
-XMS3h tail en3 s3h gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 12 mV at 60 uA
+XMC3g s3g line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
+XMS3h tail en3 s3h gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ drain switch, about 13 mV at 65 uA
 XMT3h dump dm3 s3h gnd sg13_lv_nmos w=6u l=0.13u ng=2 as=2.04p ad=1.14p ps=13.36u pd=6.76u  $ steers the unit to the dump while its bit is 0
-XMC3h s3h line gnd gnd sg13_lv_nmos w=10.5u l=0.35u ng=6 as=2.52p ad=1.995p ps=16.88u pd=12.78u  $ unit source, 6 fingers, 60 uA
+XMC3h s3h line gnd gnd sg13_lv_nmos w=11.4u l=0.35u ng=6 as=2.736p ad=2.166p ps=18.08u pd=13.68u  $ unit source, 6 fingers, 65 uA
 
 * estimated wire loads, removed once drawn
 Cw1 tail gnd 20f

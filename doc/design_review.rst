@@ -3,9 +3,12 @@ Design review
 
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked cases by hand from the kit's model cards and reported faults
-R1 to R10. A second reading of the plan added R11. Each finding is listed with
-its severity, the fix as built and the test or run that covers it. Figures
-come from schematic runs and name the run in the README's table of runs.
+R1 to R10. A second reading of the plan added R11. The runs of the first
+chain gave R12 to R14 and R20, and a reading of the plan's second revision
+gave R15 to R19. Each finding is listed with its severity, the fix as built
+and the test or run that covers it. Figures name their run in the README's
+table of runs and say whether they come from the schematic or the extracted
+core.
 
 .. list-table::
    :header-rows: 1
@@ -32,8 +35,9 @@ come from schematic runs and name the run in the README's table of runs.
      - 8 unit cells a side, repeated instances in common-centroid order;
        high-pass L-section with L_out as the shunt coil; no 12 GHz trap was
        needed
-     - fund_rej_mc, 30 samples at 1.08 V and -20 C (34.5 dB, run C1); the
-       drawn core's common centroid is still open (not drawn yet)
+     - fund_rej_mc, 30 samples at 1.08 V and -20 C (34.5 dB on the
+       schematic, run C1; @@MC@@ dB on the extracted core, run C3); both pairs
+       drawn in common centroid in both axes
    * - R3
      - an NMOS-input StrongARM stalls at the detector's 0.41 to 0.45 V at
        ss_cold and the search ends at code 1 or at 15 with fail
@@ -111,3 +115,78 @@ come from schematic runs and name the run in the README's table of runs.
      - L_out fed through a bypassed 100 ohm resistor: the doubler's own DC
        current pulls the collector DC down at high drive
      - own row vce_peak (core bench, at most 1.6 V at every corner)
+   * - R12
+     - the chain searched at band 3 and vtune 0.55 V at every corner, so its
+       output sat at 24.86 GHz at tt, 24.61 at ss_cold and 25.73 at ff_cold
+     - chain rows judged out of band
+     - three-step chain: band table at code 15, search in band, start-up and
+       band edges at the searched code; the post script refuses an output
+       outside 24.00 to 24.25 GHz
+     - f_out_ghz @@FOUT@@ GHz at tt, ss_cold, ss_hot and ff_cold (schematic
+       with the extracted core, run H2); tests/test_chain.py
+   * - R13
+     - a rectangular window reads a tone between two bins up to 3.9 dB low
+     - an oscillation spur can hide
+     - spur_dbc read through a flat-top window, the harmonics still over whole
+       cycles
+     - pytest cases with a tone at 0, 0.25, 0.5 and 0.73 of a bin (within
+       0.1 dB), and a waveform that cannot be measured
+   * - R14
+     - wake_ns vanished when the tail never settled, and the run passed
+     - a figure can vanish
+     - every figure that cannot be measured is a plain message and a non-zero
+       exit of the chain's post script
+     - pytest cases with a tail that never settles, a short run, a first
+       search that never finishes and a run at the wrong code
+   * - R15
+     - a straight line between the band's end points misses 24.125 GHz by
+       350 MHz at ss_cold
+     - blocks the chain at ss_cold
+     - the chosen band swept from 0.2 to 0.9 V in 0.1 V steps at code 15, at
+       the step 1 accuracy (trapezoidal, 0.5 ps). Code 15 then ran 156 MHz
+       above the searched code at tt, because the varactors' capacitance
+       falls as the swing grows, and the first search in band landed at
+       23.944 GHz. A first search at the code-15 tune now finds the code, two
+       points at that code set the search's tune, and step 3 prints the shift
+       from code 15 to the searched code
+     - shift_first_mhz @@SHIFT@@ MHz and code_shift_mhz @@CODESHIFT@@ MHz
+       (tt, ss_cold, ss_hot, ff_cold, run H2)
+   * - R16
+     - the circuit fault edited the doubler that is now drawn, so it would
+       no longer be caught
+     - a fault that cannot fail
+     - circuit fault in kaods_core_bias (the PTAT resistor), on pout; the
+       doubler base-copy slip is the layout fault, a patch to the layout
+       script caught by LVS
+     - both faults caught in CI (run C3)
+   * - R17
+     - the analog configuration needs a locked limits file of its own
+     - blocks the drawn core's sign-off
+     - signoff/kaods_core.limits.toml, an equal copy of the locked file,
+       included by signoff/kaods_core.toml
+     - the lock check in CI (run C3)
+   * - R18
+     - the chain's third step and the analog configuration put CI at 31 to
+       36 minutes
+     - misses the 30-minute aim
+     - the two configurations run side by side; .ci/run prints the wall and
+       CPU time of each and of the chain at every corner
+     - run C3: @@CITIME@@
+   * - R19
+     - the capacitance-only extraction cannot see the doubler's emitter
+       return
+     - pout can pass on a layout that loses several dB
+     - an own via stack from each doubler emitter into a TopMetal ground
+       plane; the return's R and L computed from the drawing and added to
+       the extracted netlist in a recorded run
+     - pout at ss_hot -2.72 dBm extracted and -3.22 dBm with the return
+       (-0.50 dB, run E1)
+   * - R20
+     - the high-pass L-section passed 48.25 GHz only 7.9 dB below the output
+       at ff_cold
+     - a spurious emission near the output's level
+     - band-pass output network: a 48 GHz parallel block in the series arm,
+       a 48 GHz trap at the port, L_out 0.9 nH and a 62 ohm feed; the core
+       bench prints h4_rej_db and h6_rej_db
+     - own row h4_rej at 30 dB or more: @@H4@@ dB at tt, ss_cold, ss_hot
+       and ff_cold (extracted, run C3)

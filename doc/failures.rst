@@ -1,10 +1,10 @@
 Design failures
 ===============
 
-Each failure met while the first chain was built, with its cause and the fix
-that went in. The figures come from schematic runs of the block benches made
-while designing (``signoff sim`` at one corner), which were not kept, except
-where a run of the README's table of runs (F1, T1, B1, C1) is named.
+Each failure met while the chain was built and the core drawn, with its
+cause and the fix that went in. The figures come from runs of the block
+benches made while designing (``signoff sim`` at one corner), which were not
+kept, except where a run of the README's table of runs is named.
 
 Comparator
 ----------

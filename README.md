@@ -3,26 +3,31 @@
 KAODS makes the 24.00 to 24.25 GHz carrier of a wearable Doppler vital-sign
 radar from one 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO
 drives a limiting npn13G2 driver, which feeds a balanced push-push doubler
-through a transformer. The doubler's tied collectors sit in a 24 GHz tank and
-a high-pass L-section matches that node to 50 ohm. At enable, a
-SystemVerilog search sets the VCO's tail DAC to the lowest code whose
-amplitude clears a peak-detector threshold, plus one code, so the VCO's pair
-runs at the least current that still gives the doubler its drive and the
-oscillator its start-up margin at every corner. In this first cut the tail
-steers its unused units into a dump, so the supply current does not yet fall
-with the code (listed in `signoff/pending`).
+through a transformer. The doubler's tied collectors sit in a 24 GHz tank,
+and a band-pass network (a 48 GHz block in its series arm and a 48 GHz trap
+at the port) matches that node to 50 ohm. At enable, a SystemVerilog search
+sets the VCO's tail DAC to the lowest code whose amplitude clears a
+peak-detector threshold, plus one code, so the VCO's pair runs at the least
+current that still gives the doubler its drive and the oscillator its
+start-up margin at every corner. The tail steers its unused units into a
+dump, so the supply current does not yet fall with the code (listed in
+`signoff/pending`).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and every
-coil is a lumped model with Q 10. The core is not drawn yet, so every figure
-below comes from the schematic (with junction areas and estimated wire loads).
+coil is a lumped model with Q 10. The driver-and-doubler core (kaods_core) is
+drawn by `layout/kaods_core.py` and simulated from its extraction, which holds
+device parameters and wire capacitance only (no wire resistance or
+inductance; run E1 adds the doubler's emitter return by hand). Every other
+block is simulated as a schematic with junction areas and estimated wire
+loads, including kaods_core_bias, which keeps the core's DC bias.
 
 ```
  iref ─► kaods_bias ─► tail, detector and core references, varactor bias
 
- vtune ─►┌──────────────┐ tp,tn ┌─────────────── kaods_core ───────────────┐
- b[2:0] ►│ kaods_vco    ├──────►│ driver pair ═ T1 ═ doubler pair, tied out ├─► L_out, series C ─► rfout, 50 ohm
-         │ kaods_band   │       └───────────────────────────────────────────┘
-         │ L_vco        │
+ vtune ─►┌──────────────┐ tp,tn ┌─────────── kaods_core (drawn) ───────────┐
+ b[2:0] ►│ kaods_vco    ├──────►│ driver pair ═ T1 ═ doubler pair, tied out ├─► band-pass network ─► rfout, 50 ohm
+         │ kaods_band   │       └──────────────▲────────────────────────────┘
+         │ L_vco        │             kaods_core_bias (gtail, dbct)
          └──┬────────┬──┘
        tail │        │ tp,tn
    ┌────────┴──┐  ┌──┴────────┐ vdet, vrep ┌───────────┐ dec ┌──────────────┐
@@ -34,88 +39,73 @@ below comes from the schematic (with junction areas and estimated wire loads).
 
 ## Results
 
-Figures are from the schematic, taken by `signoff run signoff/kaods.toml` in
-run C1 (the table of runs is at the end). Power counts vcc only; the bench
-supplies iref = 50 uA, thr_p = 1.12 V and thr_n = 0.95 V. The table holds every
-row of the specification's lock and of the project's own budgets, as the worst
-value at each corner. It was written by
-`python3 -m kaods.results build/signoff/kaods/spec/values.csv C1` from run C1.
-A row with no figure belongs to a part not built yet; it is listed in
-`signoff/pending`, as is every row still missed.
+The table holds every row of the specification's locks and of the project's
+own budgets, as the worst value at each corner, from the clean-clone CI run
+C3 (the table of runs is at the end). It was written by `python3 -m
+kaods.results C3 build/signoff/kaods/spec/values.csv
+build/signoff/kaods_core/spec/values.csv`. The Source column says whether a
+row's figure comes from the schematic, from a bench that simulates the
+extracted core (with the rest of its circuit as schematic), or from the logic
+alone. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
+and thr_n = 0.95 V. A row with no figure belongs to a part not built yet, and
+it is listed in `signoff/pending`, as is every row still missed.
 
-| Row | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
-|---|---|---|---|---|---|---|---|
-| pout | >= -6 | dBm | 0.3548 | -0.1071 | -2.559 | 2.339 | schematic, C1 |
-| fund_rej | >= 20 | dB | 112.5 | 93.96 | 110.7 | 80.76 | schematic, C1 |
-| fund_rej_mc | >= 20 | dB | 34.47 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C1 |
-| pout_stretch | >= -3 (stretch) | dBm | 0.3548 | -0.1071 | -2.559 | 2.339 | schematic, C1 |
-| h3_rej | >= 25 (stretch) | dB | 113.9 | 92.7 | 110.1 | 70.25 | schematic, C1 |
-| core_stable | >= 20 | dB | 66.74 | 63.95 | 46.07 | 69.32 | schematic, C1 |
-| chain_tt | >= -6 | dBm | 1.013 |  |  |  | schematic, C1 |
-| chain_corners | >= -6 | dBm | 1.013 | 0.03983 | -1.893 | 3.426 | schematic, C1 |
-| vco_amp | >= 0.4, <= 0.8 | V | 0.5575 | 0.5251 | 0.55 | 0.6841 | schematic, C1 |
-| startup | <= 3 | ns | 1.444 | 1.16 | 1.651 | 1.088 | schematic, C1 |
-| band | >= 0 | MHz | 578.9 | 643.8 | 744 | 673.8 | schematic, C1 |
-| power | <= 35 | mW | 17.96 |  |  |  | schematic, C1 |
-| model_match | <= 1.5 | dB |  |  |  |  | no figure in this run |
-| logic_bench | <= 0 |  |  |  |  |  | no figure in this run |
-| logic_reset | <= 0 |  | 0 |  |  |  | logic (Icarus), C1 |
-| search_time | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C1 |
-| flow_route | <= 0 |  |  |  |  |  | no figure in this run |
-| flow_slack_slow | >= 0 | ns |  |  |  |  | no figure in this run |
-| flow_slack_fast | >= 0 | ns |  |  |  |  | no figure in this run |
-| vce_peak | <= 1.6 | V | 1.23 | 1.082 | 0.9646 | 1.546 | schematic, C1 |
-| vco_start_code0 | <= 3 | ns | 1.733 | 2.056 | 3.505 | 1.169 | schematic, C1 |
-| vco_full_scale | >= 0.7 | V | 0.8698 | 0.5648 | 0.599 | 1.118 | schematic, C1 |
-| vco_code_step | <= 8 | % | 7.214 | 7.93 | 10.03 | 6.041 | schematic, C1 |
-| vco_tune_range | >= 5 | % | 6.425 | 6.469 | 6.15 | 6.036 | schematic, C1 |
-| tail_settle | <= 2 | ns | 1.064 | 1.269 | 1.417 | 0.854 | schematic, C1 |
-| det_cm | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C1 |
-| det_trip | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C1 |
-| det_ripple | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C1 |
-| det_droop | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C1 |
-| cmp_decision | <= 300 | ps |  | 461.9 |  |  | schematic, C1 |
-| cmp_pass | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C1 |
-| search_cosim | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C1 |
+@@RESULTS@@
 
-The chain's other figures in run C1 (the search lands a code and no fail at
-every corner):
+The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
+1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
+chosen band in 0.1 V steps. Because the VCO runs faster at code 15's larger
+swing, a first search at that tune finds the code, two points at that code set
+the tune for 24.125 GHz, and the search then runs there. Step 3 holds the
+searched code for the start-up and the band edges. Its other figures in run
+C3, with the extracted core:
 
-| Corner | Code | search_ns | Output GHz | wake_ns | restart_ns | Best band |
-|---|---|---|---|---|---|---|
-| tt | 3 | 33.3 | 24.86 | 2.71 | 2.65 | 5 |
-| ss_cold | 11 | 33.3 | 24.61 | 2.79 | 2.53 | 3 |
-| ss_hot | 11 | 33.3 | 24.12 | 3.72 | 3.61 | 3 |
-| ff_cold | 1 | 41.3 | 25.73 | 2.01 | 1.74 | 7 |
+@@CHAIN@@
 
-The output frequency is the one the chain ran at during the search (band 3,
-vtune 0.55 V); the band sweep then finds a band that covers 24.00 to 24.25 GHz
-at every corner. wake_ns is the time from power-down release until the tail
-current is back within 2% of its value before power-down, and restart_ns the
-time until the tank is back at 90% of its amplitude.
+vtune_code15 is the tune that the code-15 curve gives, vtune_run the tune of
+the search. code_shift_mhz is the searched code's frequency against the
+code-15 curve at vtune_run, and settle_shift_mhz the search's output against a
+fresh start at the same code and tune: the tank keeps drifting down for tens
+of ns after it starts. wake_ns is the time from power-down release until the
+tail current is back within 2% of its value before power-down, and
+restart_ns the time until the tank is back at 90% of its amplitude.
+
+The crossings of the ranges (run X1) are in doc/crossings.rst, and the
+emitter return of the drawn doubler (run E1) moves pout at ss_hot from
+-2.72 dBm to -3.22 dBm.
 
 ## Sign-off
 
 The project needs `signoff`, the machine's sign-off command. It runs every
 bench at the locked corners and holds each figure to the specification, and
-only its last line SIGNOFF PASS means signed off. KAODS is not signed off: the
-rows and parts still open are listed, each with its reason, in
-`signoff/pending`, and the run ends in SIGNOFF OPEN while every miss is on that
-list. The limits are the specification's, in `signoff/kaods.limits.toml`, an
-equal copy of the locked file.
+only its last line SIGNOFF PASS means signed off. Two configurations are
+signed off. `signoff/kaods.toml` (kind models) judges every block and the
+whole chain, with the drawn core simulated from its extraction.
+`signoff/kaods_core.toml` (kind analog) judges the drawn core itself: DRC in
+the kit's KLayout deck, LVS, and pout on the extracted core at every corner.
+The limits are the specification's, in `signoff/kaods.limits.toml` and
+`signoff/kaods_core.limits.toml`, equal copies of the locked files. KAODS is
+not signed off: the rows and parts still open are listed, each with its
+reason, in `signoff/pending`, and the models configuration ends in SIGNOFF
+OPEN while every miss is on that list.
 
 ## Use
 
 Tools: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
-Verilog, the IHP SG13G2 kit at `$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3
-with the packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib).
+Verilog, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit at
+`$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3 with the packages in
+`requirements.txt` (NumPy, spicelib, pytest, matplotlib).
 
 | Command | What it does |
 |---|---|
-| `make setup` | installs the Python packages and builds the search logic for co-simulation |
+| `make setup` | installs the Python packages, then `make build` |
+| `make build` | builds the search logic for co-simulation and draws the core (build/layout/kaods_core.gds) |
+| `make test` | the tests: pytest, then both configurations side by side, with the wall and CPU time of each and of the chain at every corner |
 | `make chain` | the main job: the whole chain at typical, printing its figures |
-| `make test` | the tests: pytest, then `signoff run signoff/kaods.toml` whole |
-| `make band-step` | the chain's band sweep at half its step (a recorded run outside CI) |
+| `make layout-png` | renders doc/kaods_core_layout.png from the built GDS |
+| `make emitter-return` | the core bench at ss_hot with the doubler's emitter return added to the extraction (run E1) |
+| `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
+| `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test`,
@@ -127,29 +117,46 @@ prints `signoff/pending` and the run's CPU and wall time.
 |---|---|---|
 | kaods_vco | cells/kaods_vco.spice | npn13G2 cross-coupled pair (Nx 4), base coupling by cap_cmim, PMOS varactors AC-coupled and biased from vvar |
 | kaods_band | cells/kaods_band.spice | 3-bit binary cap_cmim bank with sg13_lv switches |
-| kaods_tail | cells/kaods_tail.spice | 4-bit DAC of 50 uA units on a boosted gate line, fixed leg of 15 units, keep-alive leg |
+| kaods_tail | cells/kaods_tail.spice | 4-bit DAC of 65 uA units on a boosted gate line, fixed leg of 17 units, keep-alive leg, cascoded reference copy |
 | kaods_bias | cells/kaods_bias.spice | cascoded mirrors from iref, reference currents and vvar |
 | kaods_det | cells/kaods_det.spice | npn13G2 peak detector with a replica for the threshold |
 | kaods_cmp | cells/kaods_cmp.spice | PMOS-input clocked comparator with an SR latch |
-| kaods_core | cells/kaods_core.spice | limiting driver and doubler, 8 unit npn13G2 a side each, their bias and feed |
+| kaods_core | cells/kaods_core.spice, layout/kaods_core.py | limiting driver and doubler, 8 unit npn13G2 a side each, their feed, bypasses and common-mode snubber; drawn |
+| kaods_core_bias | cells/kaods_core_bias.spice | the core's DC bias: reference, PTAT cell for the driver tail, doubler replica |
 | kaods_search | rtl/kaods_search.sv | the search logic |
 | coils, output network, whole circuit | cells/top/ | kaods_coils.spice, kaods_outnet.spice, kaods_top.spice |
 
+![kaods_core layout](doc/kaods_core_layout.png)
+
+The drawn core, 8264 um2, from `make layout-png`: the driver pair (left of
+centre) and the doubler pair (right) each in two rows of 8 kit npn13G2 cells
+in common centroid in both axes, with T1's ports between them and out on the
+right. Every doubler emitter has its own via stack into the TopMetal ground
+plane.
+
 Benches are plain ngspice decks in `benches/` with Python post scripts, and
-the measurements they use (spectra over whole cycles, zero crossings,
-start-up, worst-case picks, raw files) are in the `kaods` package.
-`doc/` holds the design review, the porting note from the 240 GHz reference
-chain and the design failures met so far.
+the measurements they use (spectra over whole cycles and through a flat-top
+window, zero crossings, start-up, worst-case picks, raw files, the chain's
+timeline) are in the `kaods` package. `doc/` holds the design review, the
+porting note from the 240 GHz reference chain, the crossings and the design
+failures met so far.
 
 ## Runs
 
-Each figure in this README and in `doc/` names one of these runs. All are
-schematic simulations of the circuits at the commit named.
+Each figure in this README and in `doc/` names one of these runs. Where a
+run simulates the drawn core it says so; every other block is a schematic.
 
 | Run | Command | Commit | What it gave |
 |---|---|---|---|
 | F1 | `signoff run signoff/kaods.toml` | f051003 | every bench at every corner; the chain at typical stopped at 33 ns with a vanishing time step, which led to the tighter current tolerance |
 | T1 | `signoff sim signoff/kaods.toml chain --corner tt` | 5e6fd8a | the chain at typical with the tighter tolerance, the reference for B1 |
 | B1 | `make band-step` (chain at typical, band sweep at 0.125 ps) | 5e6fd8a | band edges against T1 (design review R6) |
-| C1 | `.ci/run` on a clean clone, HOME empty | dd3598d | the table above; 1630 s wall, 9480 s CPU on 8 cores |
+| C1 | `.ci/run` on a clean clone, HOME empty | dd3598d | the first chain's figures, all schematic; 1630 s wall, 9480 s CPU on 8 cores |
 | C2 | `.ci/run` on a clean clone, HOME empty | 9e53b66 | every figure equal to C1's after the post scripts took one figure printer; 1582 s wall, 9559 s CPU |
+| O1 | `signoff sim signoff/kaods.toml core` and `quiet` at ss_hot and ff_cold, schematic core, one output network at a time | fbc4a58 and the networks before it | the output network's attempts in doc/failures.rst |
+| S1, S2 | `signoff sim` of quiet at ff_cold on the drawn core, and on the schematic without wire loads | layout branch, merged at 9210d8e | the core's common-mode oscillation (doc/failures.rst) |
+| L2 | `signoff sim signoff/kaods_core.toml quiet` at every corner, with the snubber | layout branch, merged at 9210d8e | quiet decay of 45 dB or more at every corner on the drawn core |
+| H2 | `signoff sim signoff/kaods.toml chain --corner C` at each corner, extracted core | c92316f | the chain with its first search and two points, in band at every corner |
+| X1 | `make crossings` | ee99200, the comparator bench again at 1c67e34 | doc/crossings.rst; the comparator's as_printed setting was added between the two, which changes how signoff reads well_ua and no figure |
+| E1 | `make emitter-return` | 1c67e34 | pout at ss_hot on the extracted core, -2.719 dBm, and with the doubler's emitter return from the drawing (4.78 ohm and 1.88 pH a unit stack, 0.093 ohm and 22.3 pH of plane), -3.217 dBm |
+| C3 | `.ci/run` on a clean clone, HOME empty | @@C3COMMIT@@ | the tables above; @@C3TIME@@ |
