@@ -1,10 +1,11 @@
 """Circuits and control scripts for the chain deck's steps, run by the deck
 itself through ngspice's `shell` in the run folder.
 
-ngspice's Icarus co-simulation runs only once in a session, so the band table
-and the start-up runs use copies of the deck's circuit without the logic, with
-the code held through the same standard cells. Every time and setting comes
-from kaods/chain.py, which the post script reads too.
+ngspice's Icarus co-simulation runs only once in a session, so the band table,
+the points at the first search's code and the start-up runs use copies of the
+deck's circuit without the logic, with the code held through the same standard
+cells, and the first search runs in an ngspice of its own. Every time and
+setting comes from kaods/chain.py, which the post script reads too.
 """
 
 import os

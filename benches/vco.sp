@@ -27,7 +27,9 @@ Xlvco tp tn vcc kaods_lvco
 * T1, doubler and output network into 50 ohm
 Xdet tp tn thr_p thr_n vdet vrep ref_det vcc 0 kaods_det
 Xcmp vdet vrep clk q vcc 0 kaods_cmp
-Vclk clk_src 0 pulse({vdd} 0 0.5n 25p 25p 475p 1n)
+* clock with 25 ps edges, falling through half the supply at 0.5 ns + k ns; a smooth
+* source, because steps onto a pulse's corners stopped the saturated pair
+Bclk clk_src 0 v = {vdd}/2*(1-tanh(14*sin(6.283185307e9*(time-0.5n))))
 Rclk clk_src clk 50
 Vthp thp_src 0 1.12
 Rthp thp_src thr_p 1k

@@ -72,30 +72,30 @@ are included.
      - 76.9, 80.1
      - 73.5, 59.3
    * - vco: amplitude at code 0 and 15 (V)
-     - 0.478, 0.860
-     - 0.472, 0.901
-     - 0.400, 0.749
-     - 0.551, 0.979
+     - 0.527, 0.941
+     - 0.521, 0.966
+     - 0.444, 0.824
+     - 0.601, 1.044
    * - vco: largest code step (%)
-     - 5.69
-     - 6.60
-     - 6.21
-     - 5.48
+     - 5.55
+     - 6.44
+     - 6.03
+     - 5.45
    * - vco: start-up at code 0 (ns)
-     - 1.33
-     - 1.67
-     - 1.65
-     - 1.07
+     - 1.21
+     - 1.55
+     - 1.50
+     - 1.03
    * - vco: band margin (MHz), tune range (%)
-     - 718, 6.53
-     - 424, 5.31
-     - 646, 6.85
-     - 676, 6.64
+     - 678, 6.46
+     - 410, 5.20
+     - 627, 6.83
+     - 658, 6.48
    * - tail_step: settle_ns
-     - 1.23
-     - 1.36
-     - 1.44
-     - 1.09
+     - 1.28
+     - 1.42
+     - 1.50
+     - 1.14
    * - det: trip_mv, cm_v
      - 235.0, 0.305
      - 258.6, 0.429
@@ -126,6 +126,13 @@ are included.
      - 256.3, 0.12
      - 244.5, -0.04
      - 235.4, 0.20
+
+The vco and tail_step benches were run again after the tail's unit went to
+65 uA, and they are shown at that unit. In that rerun the vco bench stopped at
+slow_bcs and fast_wcs with a time step too small on a core HBT, at a corner
+of its clock's pulse, the same failure as the chain's (see the design
+failures). Its clock is now a smooth source, and the figures above come from
+the run after that change.
 
 Every row met at every crossing except two comparator figures. The decision
 time at slow_bcs (461.0 ps at 1.08 V and -20 C) is the slow corner's own

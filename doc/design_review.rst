@@ -123,7 +123,7 @@ core.
        band edges at the searched code; the post script refuses an output
        outside 24.00 to 24.25 GHz
      - f_out_ghz @@FOUT@@ GHz at tt, ss_cold, ss_hot and ff_cold (schematic
-       with the extracted core, run H2); tests/test_chain.py
+       with the extracted core, run H3); tests/test_chain.py
    * - R13
      - a rectangular window reads a tone between two bins up to 3.9 dB low
      - an oscillation spur can hide
@@ -150,7 +150,7 @@ core.
        points at that code set the search's tune, and step 3 prints the shift
        from code 15 to the searched code
      - shift_first_mhz @@SHIFT@@ MHz and code_shift_mhz @@CODESHIFT@@ MHz
-       (tt, ss_cold, ss_hot, ff_cold, run H2)
+       (tt, ss_cold, ss_hot, ff_cold, run H3)
    * - R16
      - the circuit fault edited the doubler that is now drawn, so it would
        no longer be caught

@@ -97,6 +97,27 @@ VCO bench loads lighter than the chain's
     detector, comparator, core, T1 and output network, and the units are
     50 uA, which gives 0.684 V at ff_cold (run C1).
 
+Full scale at the slow corners (mended, three attempts)
+    The own row vco_full_scale asks for 0.7 V at code 15 at every corner,
+    so that the search keeps codes in hand where the tank is weakest. With
+    80 uA units the search kept code 1 at ff_cold with 1.044 V, so the units
+    went to 50 uA (see above), which left 0.565 V at ss_cold and 0.599 V at
+    ss_hot (run C1). A fixed leg of 17 units and a 60 uA step, chosen so
+    that one code moves the amplitude by 8% or less at ss_hot's code 0, gave
+    0.656 and 0.675 V (vco bench, outside CI). The fixed leg sets the
+    step's ratio and the unit sets the scale, and code 1 at ff_cold sat at
+    0.66 V on the vco bench and 0.59 V in the chain, so the unit went to
+    65 uA: 0.722 V at ss_cold and 0.741 V at ss_hot, with the largest step
+    7.4% (vco bench, outside CI, at 16ada8e).
+
+Code step and start-up at code 0 (mended)
+    One code moved the amplitude by 10.0% at ss_hot's code 0 with 50 uA
+    units and a fixed leg of 15 units, against the own row's 8%, and the
+    tank took 3.5 ns to start at code 0 there (run C1). The fixed leg of 17
+    units brings the largest step to 7.8% and the start-up at code 0 to
+    2.50 ns at ss_hot (vco bench with 60 uA units, outside CI), and the
+    65 uA units to 7.4% and 2.21 ns.
+
 Driver and doubler
 ------------------
 
@@ -242,3 +263,6 @@ Time step too small at the clock's corners
     minbreak=5e-14 each stopped at the same point, and the run without a
     clock went through. The chain's clock is now a smooth source with the
     same 25 ps edges and no corners, and both ff_cold table runs go through.
+    With the 65 uA tail units the vco bench stopped the same way at two
+    crossings (slow_bcs and fast_wcs, run X1), in its gear run, and its
+    clock is now the same smooth source.
