@@ -157,6 +157,6 @@ run simulates the drawn core it says so; every other block is a schematic.
 | S1, S2 | `signoff sim` of quiet at ff_cold on the drawn core, and on the schematic without wire loads | layout branch, merged at 9210d8e | the core's common-mode oscillation (doc/failures.rst) |
 | L2 | `signoff sim signoff/kaods_core.toml quiet` at every corner, with the snubber | layout branch, merged at 9210d8e | quiet decay of 45 dB or more at every corner on the drawn core |
 | H3 | `signoff sim signoff/kaods.toml chain --corner C` at each corner, extracted core | 16ada8e | the chain with its first search and two points at the 65 uA tail units |
-| X1 | `make crossings` | ee99200; cmp again at 1c67e34, tail_step at 16ada8e, vco at @@X1VCO@@ | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
+| X1 | `make crossings` | ee99200; cmp again at 1c67e34, tail_step at 16ada8e, vco at 8936658 | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
 | E1 | `make emitter-return` | 1c67e34 | pout at ss_hot on the extracted core, -2.719 dBm, and with the doubler's emitter return from the drawing (4.78 ohm and 1.88 pH a unit stack, 0.093 ohm and 22.3 pH of plane), -3.217 dBm |
 | C3 | `.ci/run` on a clean clone, HOME empty | @@C3COMMIT@@ | the tables above; @@C3TIME@@ |
