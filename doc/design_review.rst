@@ -36,7 +36,7 @@ core.
        high-pass L-section with L_out as the shunt coil; no 12 GHz trap was
        needed
      - fund_rej_mc, 30 samples at 1.08 V and -20 C (34.5 dB on the
-       schematic, run C1; @@MC@@ dB on the extracted core, run C3); both pairs
+       schematic, run C1; 24.8 dB on the extracted core, run C3); both pairs
        drawn in common centroid in both axes
    * - R3
      - an NMOS-input StrongARM stalls at the detector's 0.41 to 0.45 V at
@@ -122,8 +122,8 @@ core.
      - three-step chain: band table at code 15, search in band, start-up and
        band edges at the searched code; the post script refuses an output
        outside 24.00 to 24.25 GHz
-     - f_out_ghz @@FOUT@@ GHz at tt, ss_cold, ss_hot and ff_cold (schematic
-       with the extracted core, run H3); tests/test_chain.py
+     - f_out_ghz 24.092, 24.089, 24.098 and 24.093 GHz at tt, ss_cold, ss_hot and ff_cold (schematic
+       with the extracted core, runs H3 and C3); tests/test_chain.py
    * - R13
      - a rectangular window reads a tone between two bins up to 3.9 dB low
      - an oscillation spur can hide
@@ -149,8 +149,8 @@ core.
        23.944 GHz. A first search at the code-15 tune now finds the code, two
        points at that code set the search's tune, and step 3 prints the shift
        from code 15 to the searched code
-     - shift_first_mhz @@SHIFT@@ MHz and code_shift_mhz @@CODESHIFT@@ MHz
-       (tt, ss_cold, ss_hot, ff_cold, run H3)
+     - shift_first_mhz -183, -57, -23 and -150 MHz and code_shift_mhz -123, -48, -14 and -91 MHz
+       (tt, ss_cold, ss_hot, ff_cold, runs H3 and C3)
    * - R16
      - the circuit fault edited the doubler that is now drawn, so it would
        no longer be caught
@@ -171,7 +171,10 @@ core.
      - misses the 30-minute aim
      - the two configurations run side by side; .ci/run prints the wall and
        CPU time of each and of the chain at every corner
-     - run C3: @@CITIME@@
+     - run C3: 2328 s for the whole of CI, the models
+       configuration 2319 s (13798 s CPU) beside the analog one's 133 s;
+       the chain 1474 to 1941 s a corner, so CI stays above the 30-minute
+       aim (listed as chain_wall)
    * - R19
      - the capacitance-only extraction cannot see the doubler's emitter
        return
@@ -188,5 +191,5 @@ core.
      - band-pass output network: a 48 GHz parallel block in the series arm,
        a 48 GHz trap at the port, L_out 0.9 nH and a 62 ohm feed; the core
        bench prints h4_rej_db and h6_rej_db
-     - own row h4_rej at 30 dB or more: @@H4@@ dB at tt, ss_cold, ss_hot
+     - own row h4_rej at 30 dB or more: 47.8, 44.0, 45.7 and 39.3 dB at tt, ss_cold, ss_hot
        and ff_cold (extracted, run C3)

@@ -15,6 +15,12 @@ from kaods import measure
 ROOT = Path(__file__).resolve().parents[1]
 CORNERS = ["tt", "ss_cold", "ss_hot", "ff_cold"]
 SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic (Icarus)"}
+
+# Benches that simulate the drawn core's extraction in a configuration where it
+# has a layout, with every other block as schematic. signoff labels their
+# figures schematic, because the rest of the deck is.
+WITH_DRAWN_CORE = {"core", "quiet", "chain", "vco"}
+MIXED = "extracted core, rest schematic"
 CONFIGURATIONS = {
     "kaods": ("signoff/kaods.limits.toml", "signoff/kaods.toml"),
     "kaods_core": ("signoff/kaods_core.limits.toml",),
@@ -72,9 +78,13 @@ def table(run, paths):
                 cells.append(f"{measure.worst(here, kind):.4g}" if here else "")
             special = [r for r in found if r["where"] not in CORNERS]
             if special:
-                cells[0] = f"{float(special[0]['value']):.4g} ({special[0]['where']})"
+                worst = special[measure.worst_index([float(r["value"]) for r in special], kind)]
+                cells[0] = f"{float(worst['value']):.4g} ({worst['where']})"
             if found:
-                source = SOURCE.get(found[0]["netlist"], found[0]["netlist"]) + f", {run}"
+                source = SOURCE.get(found[0]["netlist"], found[0]["netlist"])
+                if source == "schematic" and spec.get("figure", "").split(".")[0] in WITH_DRAWN_CORE:
+                    source = MIXED
+                source += f", {run}"
             else:
                 source = "no figure in this run"
             lines.append(f"| {spec['name']} | {configuration} | {limit_text(spec)} | {spec.get('unit', '')} | "

@@ -50,7 +50,46 @@ alone. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
 and thr_n = 0.95 V. A row with no figure belongs to a part not built yet, and
 it is listed in `signoff/pending`, as is every row still missed.
 
-@@RESULTS@@
+| Row | Configuration | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
+|---|---|---|---|---|---|---|---|---|
+| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C3 |
+| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C3 |
+| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C3 |
+| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C3 |
+| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C3 |
+| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C3 |
+| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C3 |
+| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06326 | -1.717 | 2.217 | extracted core, rest schematic, C3 |
+| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C3 |
+| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C3 |
+| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C3 |
+| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C3 |
+| model_match | kaods | <= 1.5 | dB |  |  |  |  | no figure in this run |
+| logic_bench | kaods | <= 0 |  |  |  |  |  | no figure in this run |
+| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C3 |
+| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C3 |
+| flow_route | kaods | <= 0 |  |  |  |  |  | no figure in this run |
+| flow_slack_slow | kaods | >= 0 | ns |  |  |  |  | no figure in this run |
+| flow_slack_fast | kaods | >= 0 | ns |  |  |  |  | no figure in this run |
+| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C3 |
+| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C3 |
+| vco_start_code0 | kaods | <= 3 | ns | 1.37 | 1.411 | 2.207 | 1.216 | extracted core, rest schematic, C3 |
+| vco_full_scale | kaods | >= 0.7 | V | 0.9574 | 0.7222 | 0.7412 | 1.154 | extracted core, rest schematic, C3 |
+| vco_code_step | kaods | <= 8 | % | 6.007 | 5.974 | 7.364 | 5.625 | extracted core, rest schematic, C3 |
+| vco_tune_range | kaods | >= 5 | % | 6.377 | 6.587 | 6.167 | 6.006 | extracted core, rest schematic, C3 |
+| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C3 |
+| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C3 |
+| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C3 |
+| det_trip_mc | kaods | >= 216, <= 264 | mV | 229 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C3 |
+| cmp_offset_mc | kaods | <= 3 | mV | 2.681 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C3 |
+| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C3 |
+| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C3 |
+| cmp_decision | kaods | <= 300 | ps |  | 461.9 |  |  | schematic, C3 |
+| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C3 |
+| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C3 |
+| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C3 |
+| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C3 |
+| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C3 |
 
 The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
@@ -60,7 +99,25 @@ the tune for 24.125 GHz, and the search then runs there. Step 3 holds the
 searched code for the start-up and the band edges. Its other figures in run
 C3, with the extracted core:
 
-@@CHAIN@@
+| Figure | tt | ss_cold | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band | 4 | 3 | 3 | 6 |
+| vtune_code15 V | 0.611 | 0.634 | 0.542 | 0.587 |
+| First code | 2 | 6 | 6 | 1 |
+| vtune_run V | 0.577 | 0.624 | 0.537 | 0.558 |
+| Code | 2 | 6 | 6 | 1 |
+| f_out GHz | 24.092 | 24.089 | 24.098 | 24.093 |
+| pout dBm | 1.29 | -0.06 | -1.72 | 2.22 |
+| vco_amp V | 0.571 | 0.535 | 0.561 | 0.640 |
+| search_ns | 41.3 | 33.3 | 33.3 | 41.3 |
+| startup_ns | 1.32 | 1.16 | 1.52 | 1.08 |
+| Band margin MHz | 604 | 814 | 689 | 500 |
+| shift_first_mhz | -183 | -57 | -23 | -150 |
+| code_shift_mhz | -123 | -48 | -14 | -91 |
+| settle_shift_mhz | -28 | -33 | -30 | -34 |
+| wake_ns | 2.46 | 3.05 | 3.83 | 1.99 |
+| restart_ns | 2.26 | 2.74 | 3.68 | 1.70 |
+| Power mW | 20.5 | 14.7 | 14.9 | 30.1 |
 
 vtune_code15 is the tune that the code-15 curve gives, vtune_run the tune of
 the search. code_shift_mhz is the searched code's frequency against the
@@ -159,4 +216,4 @@ run simulates the drawn core it says so; every other block is a schematic.
 | H3 | `signoff sim signoff/kaods.toml chain --corner C` at each corner, extracted core | 16ada8e | the chain with its first search and two points at the 65 uA tail units |
 | X1 | `make crossings` | ee99200; cmp again at 1c67e34, tail_step at 16ada8e, vco at 8936658 | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
 | E1 | `make emitter-return` | 1c67e34 | pout at ss_hot on the extracted core, -2.719 dBm, and with the doubler's emitter return from the drawing (4.78 ohm and 1.88 pH a unit stack, 0.093 ohm and 22.3 pH of plane), -3.217 dBm |
-| C3 | `.ci/run` on a clean clone, HOME empty | @@C3COMMIT@@ | the tables above; @@C3TIME@@ |
+| C3 | `.ci/run` on a clean clone, HOME empty | 85b900b | the tables above; 2328 s wall in all; the models configuration 2319 s wall and 13798 s CPU beside the analog one at 133 s and 284 s; the chain 1474 to 1941 s a corner (ss_cold to ff_cold), above the 30-minute aim |
