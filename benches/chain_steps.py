@@ -25,10 +25,8 @@ SEARCH_VECTORS = ("v(tp) v(tn) v(rfout) i(vsup) v(vcc) v(en) v(done) v(fail) v(p
                   "@q.xtop.xvco.xq1.qnpn13g2[ie] @q.xtop.xvco.xq2.qnpn13g2[ie]")
 
 
-def held_code_circuit(text, code):
-    """The deck's circuit with its control block, logic and bridges taken out
-    and the code pins held at `code`."""
-    bits = [(code >> bit) & 1 for bit in range(4)]
+def circuit_lines(text):
+    """The deck's lines outside its .control block."""
     lines = []
     in_control = False
     for line in text.splitlines():
@@ -39,6 +37,19 @@ def held_code_circuit(text, code):
         if in_control:
             in_control = not low.startswith(".endc")
             continue
+        lines.append(line)
+    if in_control:
+        raise SystemExit("the deck's .control block is not closed")
+    return lines
+
+
+def held_code_circuit(text, code):
+    """The deck's circuit with its control block, logic and bridges taken out
+    and the code pins held at `code`."""
+    bits = [(code >> bit) & 1 for bit in range(4)]
+    lines = []
+    for line in circuit_lines(text):
+        low = line.strip().lower()
         if low.startswith("a") or re.match(r"\.model\s+\S+\s+(adc_bridge|dac_bridge|d_cosim)", low):
             continue
         if re.match(r"rsel\d\s", low):
@@ -48,8 +59,6 @@ def held_code_circuit(text, code):
             line = f"{match.group(1)} {match.group(3)} {match.group(4)} {{vdd*{bits[int(match.group(2))]}}}"
         line = re.sub(r"^(rhold\d\s+\S+\s+\S+\s+)\S+", r"\g<1>1", line, flags=re.IGNORECASE)
         lines.append(line)
-    if in_control:
-        raise SystemExit("the deck's .control block is not closed")
     held = sum(1 for line in lines if re.match(r"vhold\d\s.*\{vdd\*[01]\}$", line, re.IGNORECASE))
     if held != 4:
         raise SystemExit(f"found {held} of the 4 code hold sources in the deck")
@@ -58,19 +67,7 @@ def held_code_circuit(text, code):
 
 def logic_circuit(text, control):
     """The deck's circuit, logic included, with its control block replaced."""
-    lines = []
-    in_control = False
-    for line in text.splitlines():
-        low = line.strip().lower()
-        if low.startswith(".control"):
-            in_control = True
-            continue
-        if in_control:
-            in_control = not low.startswith(".endc")
-            continue
-        if low == ".end":
-            continue
-        lines.append(line)
+    lines = [line for line in circuit_lines(text) if line.strip().lower() != ".end"]
     return "\n".join(lines + [".control"] + control + [".endc", ".end"]) + "\n"
 
 
@@ -136,8 +133,6 @@ def curve(vdd):
 def first(vdd):
     """The first search, in an ngspice of its own: the co-simulation runs once a
     session, and the deck's own circuit keeps it for the search."""
-    if os.path.exists("chain_shift.ctl"):
-        os.remove("chain_shift.ctl")
     band = chain.read_band(read, vdd)
     _, tune = chain.read_tune(read, band, vdd)
     print(f"chain: first search at band {band}, vtune {tune:.4f} V")
@@ -159,8 +154,6 @@ def first(vdd):
 
 
 def shift(vdd):
-    if os.path.exists("chain_shift_2.ctl"):
-        os.remove("chain_shift_2.ctl")
     band = chain.read_band(read, vdd)
     curve, tune = chain.read_tune(read, band, vdd)
     code, moved, tune_second, _ = chain.read_first(read, band, curve, tune, vdd)
@@ -213,12 +206,23 @@ def cpu(vdd):
 STEPS = {"table": table, "curve": curve, "first": first, "shift": shift, "search": search, "edges": edges,
          "cpu": cpu}
 
+# files each step writes for the deck, removed before it runs
+OUTPUTS = {
+    "table": ("chain_table.cir", "chain_table.ctl"),
+    "curve": ("chain_curve.ctl",),
+    "first": ("chain_first.cir", "chain_shift.ctl"),
+    "shift": ("chain_shift_2.ctl",),
+    "search": ("chain_search.ctl",),
+    "edges": ("chain_edges.cir", "chain_edges.ctl"),
+    "cpu": (),
+}
+
 
 def main():
     if len(sys.argv) != 3 or sys.argv[1] not in STEPS:
         raise SystemExit(f"usage: chain_steps.py {{{','.join(STEPS)}}} VDD")
     step, vdd = sys.argv[1], float(sys.argv[2])
-    for name in (f"chain_{step}.ctl", f"chain_{step}.cir"):
+    for name in OUTPUTS[step]:
         if os.path.exists(name):
             os.remove(name)
     if not 0.9 < vdd < 1.5:

@@ -391,9 +391,9 @@ def secant_tune(first, second, target=TARGET, limits=TUNE_RANGE):
 
 
 def read_first(read, band, curve, tune, vdd):
-    """The first search's code and its two points: at the code-15 tune, and at
-    the tune that the shift there gives. Returns the code, that shift, the
-    second point's tune and the tune of the search."""
+    """The first search's code and its first point, at the code-15 tune.
+    Returns the code, its shift from code 15 there, the tune of the second
+    point that this shift gives, and the first point's frequency."""
     code = first_code(read(FIRST_RUN), vdd)
     f_first = point_frequency(read(SHIFT_RUNS[0]), band, tune, vdd, code, f"point at code {code}")
     shift, tune_second = shifted_tune(curve, tune, f_first)
@@ -412,8 +412,6 @@ def read_run_tune(read, vdd):
     curve, tune = read_tune(read, band, vdd)
     code, _, tune_second, f_first = read_first(read, band, curve, tune, vdd)
     return band, read_second(read, band, tune, tune_second, f_first, code, vdd)[1]
-
-
 
 
 def figures(read, vdd):
