@@ -1,9 +1,22 @@
 """Behavioural model of KAODS: one function or class a block."""
 
+import math
 from dataclasses import dataclass, field
 
 CODES = 16
 NONE_CLEARS = 16
+
+
+# detector's view of a code step
+def detected_amplitude(before, after, since_ns, tau_ns, delay_ns):
+    """Amplitude that the detector reports since_ns after a tail code step.
+
+    The tail and tank hold the old amplitude for a dead time, then the envelope
+    and the detector follow the new one with a single time constant.
+    """
+    if since_ns <= delay_ns:
+        return before
+    return after + (before - after) * math.exp(-(since_ns - delay_ns) / tau_ns)
 
 
 # search
