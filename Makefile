@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -69,6 +69,10 @@ chain: build
 # the chain's start-up and band-edge runs at half their step, against its own at typical
 band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13
+
+# the phase-noise estimate at every corner, from the model's records in doc/model
+phase-noise: build
+	signoff sim $(CONFIG) phase_noise --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/phase_noise -j 2
 
 # every block bench at the crossings of supply, temperature and passives, outside CI
 crossings: build
