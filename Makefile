@@ -74,6 +74,12 @@ band-step: build
 phase-noise: build
 	signoff sim $(CONFIG) phase_noise --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/phase_noise -j 2
 
+# the datasheet's plots: the model's records and the core bench at typical (run D1)
+PLOT_RUN ?= D1
+plots: build
+	signoff sim $(CONFIG) core --corner tt --samples 0 --out build/sim/plots_core -j 1
+	$(PYTHON) -m kaods.plots doc/model build/sim/plots_core/spec/core/tt/core.raw $(PLOT_RUN)
+
 # every block bench at the crossings of supply, temperature and passives, outside CI
 crossings: build
 	$(PYTHON) -m kaods.crossings
