@@ -1,0 +1,629 @@
+KAODS datasheet
+===============
+
+KAODS is the 24 GHz carrier source of a wearable Doppler vital-sign radar on
+IHP SG13G2. It puts about 0 dBm (-1.7 to 2.2 dBm over the corners) into
+50 ohm anywhere in the 24.00 to 24.25 GHz ISM band from one 1.2 V rail
+(1.08 to 1.32 V, -20 to 85 C). A
+12 GHz LC VCO drives a limiting npn13G2 driver, which feeds a balanced
+push-push doubler through a transformer. The doubler's tied collectors sit in
+a 24 GHz tank, and a band-pass network (a 48 GHz block in its series arm and a
+48 GHz trap at the port) matches that node to 50 ohm.
+
+At enable, a small search logic sets the VCO's 4-bit tail DAC to the lowest
+code whose tank amplitude clears a peak-detector threshold, plus one code. The
+VCO therefore runs at the least current that still drives the doubler and
+starts reliably, at every process corner, supply and temperature.
+
+.. note::
+
+   Every figure below names the run that made it and whether it comes from
+   the Python model, from a schematic, or from a bench that simulates the
+   extracted layout of the driver-and-doubler core (the rest of the circuit
+   is then schematic). The extraction holds device parameters and wire
+   capacitance only. The phase noise is an estimate, not a simulation of the
+   oscillator's noise.
+
+Block diagram
+-------------
+
+::
+
+    iref ─► kaods_bias ─► tail, detector and core references, varactor bias
+
+    vtune ─►┌──────────────┐ tp,tn ┌─────────── kaods_core (drawn) ───────────┐
+    b[2:0] ►│ kaods_vco    ├──────►│ driver pair ═ T1 ═ doubler pair, tied out ├─► band-pass network ─► rfout, 50 ohm
+            │ kaods_band   │       └──────────────▲────────────────────────────┘
+            │ L_vco        │             kaods_core_bias (gtail, dbct)
+            └──┬────────┬──┘
+          tail │        │ tp,tn
+      ┌────────┴──┐  ┌──┴────────┐ vdet, vrep ┌───────────┐ dec ┌──────────────┐
+      │ kaods_tail│  │ kaods_det ├───────────►│ kaods_cmp ├────►│ kaods_search ├─► done, fail
+      │ 4-bit DAC │  └─────▲─────┘            └─────▲─────┘     └──┬───────────┘
+      └─────▲─────┘  thr_p, thr_n              clk ─┴──────────────┘ en
+            └──── code[3:0] through sg13g2_buf_1 ──────────────────────┘
+
+The VCO is a cross-coupled npn13G2 pair with capacitively coupled bases. Its
+tank holds a 0.8 nH differential coil, AC-coupled PMOS varactors and a 3-bit
+binary bank of MIM capacitors (the band). The detector and the clocked
+comparator tell the search whether the tank amplitude clears the threshold
+that the two pins thr_p and thr_n set. Every coil and the transformer are
+lumped models with a Q of 10.
+
+Pins
+----
+
+The analog part is the subcircuit kaods_top (its pins are the first block of
+the table), and the search logic kaods_search connects to it through the
+code and dec pins. In the characterisation benches the search runs in
+Icarus Verilog inside ngspice, and every input below is driven by the bench
+through the source impedance given.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Driven by
+     - Level
+     - Function
+   * - vcc
+     - supply
+     - board
+     - 1.08 to 1.32 V
+     - the one supply rail (the bench feeds it through 0.1 ohm)
+   * - gnd
+     - supply
+     - board
+     - 0 V
+     - ground
+   * - rfout
+     - output
+     - KAODS
+     - about 0 dBm, no DC
+     - 24 GHz output into a 50 ohm load
+   * - iref
+     - input
+     - bench
+     - 50 uA into the pin
+     - reference current for every bias (a current source from vcc)
+   * - vtune
+     - input
+     - loop filter or bench
+     - 0.2 to 0.9 V
+     - VCO tuning voltage (the bench drives it through 100 ohm)
+   * - b0, b1, b2
+     - input
+     - bench
+     - 0 or vcc
+     - band code, b0 the least significant bit (through 1 kohm)
+   * - thr_p, thr_n
+     - input
+     - bench
+     - 1.12 V and 0.95 V
+     - detector threshold; thr_p - thr_n is the single-ended tank peak to clear (through 1 kohm)
+   * - clk
+     - input
+     - bench
+     - 0 to vcc, 1 GHz, 25 ps edges
+     - comparator and search clock (through 50 ohm)
+   * - pd_in
+     - input
+     - bench
+     - 0 or vcc
+     - power-down when high: the tail's legs open and the code is kept
+   * - code0 to code3
+     - input
+     - kaods_search
+     - 0 or vcc
+     - tail code, through kit buffers (sg13g2_buf_1)
+   * - dec
+     - output
+     - KAODS
+     - 0 or vcc
+     - comparator decision to the search, high when the amplitude clears
+   * - tp, tn
+     - output
+     - KAODS
+     - about vcc, 0.5 to 0.65 V differential peak
+     - VCO tank, brought out for probing only; any load detunes the tank
+   * - rst_n
+     - input
+     - bench
+     - 0 or vcc
+     - search reset, active low; every search output goes to a known value
+   * - en
+     - input
+     - bench
+     - 0 or vcc
+     - a rising edge starts a search (synchronised by one flop)
+   * - done
+     - output
+     - kaods_search
+     - 0 or vcc
+     - high once the search has set the code
+   * - fail
+     - output
+     - kaods_search
+     - 0 or vcc
+     - high when no code clears the threshold; the code is then 15
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Quantity
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply vcc
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Reference current into iref
+     -
+     - 50
+     -
+     - uA
+   * - thr_p, thr_n
+     -
+     - 1.12, 0.95
+     -
+     - V
+   * - Clock
+     -
+     - 1
+     -
+     - GHz
+   * - vtune
+     - 0.2
+     -
+     - 0.9
+     - V
+   * - Load at rfout
+     -
+     - 50
+     -
+     - ohm
+
+KAODS is characterised at four corners: tt (typical devices, 1.2 V, 27 C),
+ss_cold (slow devices, 1.08 V, -20 C, worst-case resistors, capacitors and
+HBTs), ss_hot (as ss_cold at 85 C) and ff_cold (fast devices, 1.32 V, -20 C,
+best-case passives). The crossings that these corners leave out (slow and
+cold at 1.32 V, fast and hot at 1.08 V, passives against devices) were run
+once per block and are reported in the document Crossings.
+
+Electrical characteristics
+--------------------------
+
+Min, typ and max are taken over the four corners, and typ is the tt value.
+The runs are listed at the end. Where a figure is given at one corner only,
+that corner is named.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Min
+     - Typ
+     - Max
+     - Unit
+     - Source and run
+   * - Output frequency
+     - some band covers it at vtune 0.2 to 0.9 V
+     - 24.00
+     -
+     - 24.25
+     - GHz
+     - chain, extracted core, C3
+   * - Band margin
+     - at the searched code, beyond both band edges
+     - 500 (ff_cold)
+     - 604
+     - 814 (ss_cold)
+     - MHz
+     - chain, extracted core, C3
+   * - Output power after the search
+     - whole circuit at 24.09 GHz, searched code
+     - -1.72 (ss_hot)
+     - 1.30
+     - 2.22 (ff_cold)
+     - dBm
+     - chain, extracted core, C3
+   * - Output power from the core
+     - 12.0625 GHz drive of 0.4 and 0.8 V differential, worse of the two
+     - -2.72 (ss_hot)
+     - 0.74
+     - 0.74 (tt)
+     - dBm
+     - core bench, extracted core, C3
+   * - 12 GHz below the output
+     - worse drive
+     - 64.2 (ff_cold)
+     - 70.1
+     - 72.2 (ss_hot)
+     - dB
+     - core bench, extracted core, C3
+   * - 12 GHz below the output, mismatch
+     - 30 samples, tt devices, 1.08 V, -20 C, mean minus 3 sigma
+     - 24.8
+     -
+     -
+     - dB
+     - core bench, extracted core, C3
+   * - 36 GHz below the output
+     - worse drive
+     - 69.8 (ff_cold)
+     - 81.9
+     - 81.9 (tt)
+     - dB
+     - core bench, extracted core, C3
+   * - 48 GHz below the output
+     - worse drive
+     - 39.3 (ff_cold)
+     - 47.8
+     - 47.8 (tt)
+     - dB
+     - core bench, extracted core, C3
+   * - 72 GHz below the output
+     - worse drive, tt only
+     -
+     - 22.7
+     -
+     - dB
+     - core bench, extracted core, D1
+   * - Doubler collector-emitter peak
+     - worse drive
+     - 1.02 (ss_hot)
+     - 1.24
+     - 1.50 (ff_cold)
+     - V
+     - core bench, extracted core, C3
+   * - VCO amplitude after the search
+     - differential peak
+     - 0.535 (ss_cold)
+     - 0.571
+     - 0.640 (ff_cold)
+     - V
+     - chain, extracted core, C3
+   * - Searched code
+     -
+     - 1 (ff_cold)
+     - 2
+     - 6 (ss_cold, ss_hot)
+     -
+     - chain, extracted core, C3
+   * - Start-up
+     - 1 mV kick to 90% of the final amplitude, searched code
+     - 1.08 (ff_cold)
+     - 1.32
+     - 1.525 (ss_hot)
+     - ns
+     - chain, extracted core, C3
+   * - Search time
+     - en to done, worst outcome
+     -
+     -
+     - 42.0
+     - ns
+     - logic in Icarus, C3
+   * - Search time in the chain
+     - en to done, whole circuit
+     - 33.3
+     - 41.3
+     - 41.3
+     - ns
+     - chain, extracted core, C3
+   * - Supply power after the search
+     - vcc only
+     - 14.7 (ss_cold)
+     - 20.5
+     - 30.1 (ff_cold)
+     - mW
+     - chain, extracted core, C3
+   * - Tuning range of a band
+     - smallest band, vtune 0.2 to 0.9 V, code 8
+     - 6.01 (ff_cold)
+     - 6.38
+     - 6.59 (ss_cold)
+     - %
+     - VCO bench, extracted core as load, C3
+   * - VCO amplitude at code 15
+     - differential peak
+     - 0.722 (ss_cold)
+     - 0.957
+     - 1.154 (ff_cold)
+     - V
+     - VCO bench, extracted core as load, C3
+   * - Largest amplitude step for one code
+     -
+     - 5.63 (ff_cold)
+     - 6.01
+     - 7.36 (ss_hot)
+     - %
+     - VCO bench, extracted core as load, C3
+   * - Detector trip
+     - single-ended tank peak where vdet crosses vrep
+     - 234.9 (ss_cold)
+     - 240.0
+     - 257.8 (ss_hot)
+     - mV
+     - detector bench, schematic, C3
+   * - Comparator offset
+     - sigma of 30 mismatch samples, 1.08 V, -20 C
+     -
+     - 2.68
+     -
+     - mV
+     - threshold bench, schematic, C3
+   * - Comparator decision
+     - falling clock to q, common mode 0.3 and 0.5 V, ss_cold only
+     -
+     -
+     - 461.9
+     - ps
+     - comparator bench, schematic, C3
+   * - Phase noise at 24 GHz, estimate
+     - 1 MHz offset, searched band and code
+     - -94.8 (ff_cold)
+     - -93.6
+     - -92.6 (ss_hot)
+     - dBc/Hz
+     - Leeson estimate, extracted core, rest schematic, P1
+
+The comparator's decision at ss_cold misses its own budget of 300 ps (it still
+decides every case within half a clock cycle), and the search still finds the
+right code there in the chain. The supply current does not yet fall with the
+tail code, because the tail steers its unused units into a dump.
+
+Output spectrum
+~~~~~~~~~~~~~~~
+
+.. image:: output_spectrum.png
+   :alt: Output spectrum at tt
+
+The output into 50 ohm at tt, read over the last 48 whole cycles of each
+drive of the core bench (run D1: the extracted core with T1 and the output
+network, driven from a 12.0625 GHz source at 0.4 and 0.8 V differential
+peak). The band-pass network keeps the 12, 36 and 48 GHz components 47 dB or
+more below the output, while the 72 GHz component (the sixth harmonic of
+the drive) is only 23 to 28 dB below it.
+
+Tuning
+~~~~~~
+
+.. image:: tuning.png
+   :alt: Tuning curves of every band at each corner
+
+The output frequency of each band against vtune at every corner, from the
+model's records (see the caption for the run). The grey strip is the ISM
+band. The varactor gives an S-shaped curve whose knee moves with the corner,
+so a calibration sweeps the chosen band in 0.1 V steps and interpolates,
+rather than drawing a line between its ends.
+
+.. image:: output_power.png
+   :alt: Output power across the band at each corner
+
+The output power across 24.00 to 24.25 GHz at each corner, predicted by the
+model from the doubler's conversion curve and the searched amplitude.
+
+Search and amplitude
+--------------------
+
+.. image:: amplitude.png
+   :alt: VCO amplitude against tail code
+
+The VCO's differential peak amplitude against the tail code at each corner,
+from the model's records, with the detector's trip (dotted) and the limits
+of 0.4 and 0.8 V after the search (dashed). The search picks the first code
+above the trip and adds one.
+
+The search runs on the 1 GHz clock. On a rising en it binary-searches the 17
+outcomes (codes 0 to 15, or none) in five decisions. Each decision sets the
+trial code, waits 7 cycles for the tank and the detector to settle, then
+samples dec. The result is the lowest clearing code plus one, saturated at
+15. If no code clears, the code is 15 and fail is set. done rises at most 42
+cycles after en (42.0 ns in Icarus over every outcome, run C3), within the
+specification's 50 ns. In the chain at the four corners it took 33.3 to
+41.3 ns.
+
+For example, at tt the amplitude first clears the trip at code 1, so the
+search keeps code 2 and the tank settles at 0.571 V differential peak.
+
+Power-down
+~~~~~~~~~~
+
+While pd_in is high the tail's leg switches are open and a keep-alive leg
+holds the tail's bias, so the VCO stops. The search keeps its code, so
+duty-cycled operation restarts without a new search. The driver, the doubler
+and their bias stay on. After pd_in falls, the tail current is back within
+2% of its value in 1.99 to 3.83 ns (wake time), and the tank is back at 90%
+of its amplitude in 1.70 to 3.68 ns (restart time, counted from the release
+and started by a 1 mV kick once the tail has woken).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - Wake time
+     - 2.46
+     - 3.05
+     - 3.83
+     - 1.99
+     - ns
+   * - Restart time
+     - 2.26
+     - 2.74
+     - 3.68
+     - 1.70
+     - ns
+
+Both come from the chain with the extracted core, run C3. The plan allows
+2 ns for the tail to wake, and the chain misses that at three corners,
+although the tail on its own settles in 1.14 to 1.69 ns.
+
+Phase noise (estimate)
+----------------------
+
+ngspice has no periodic steady-state noise analysis, and its devices are
+silent in a transient, so the phase noise of the running oscillator cannot be
+simulated here. We estimate it with Leeson's formula,
+
+.. math::
+
+   \mathcal{L}(\Delta f) = 10 \log_{10}\left[\frac{2 F k T}{P_s}
+   \left(1 + \left(\frac{f_0}{2 Q_L \Delta f}\right)^2\right)
+   \left(1 + \frac{f_c}{\Delta f}\right)\right]
+
+at the band, tune, code and amplitude that the search gives at each corner,
+and add 6.02 dB for the doubler. The figures come from one small-signal run
+of the whole analog circuit at that operating point (``make phase-noise``,
+the bench phase_noise):
+
+* The loaded Q and the tank resistance Rp come from an AC sweep of the
+  differential impedance at tp and tn, with every real load on the tank
+  (band bank, varactors, detector, comparator, the extracted core's driver
+  input, T1, the doubler and the output network). The VCO pair's bases are
+  held at their operating point by 100 pF each, which opens the
+  cross-coupling, so the pair loads the tank with its output conductance and
+  capacitance but adds no negative resistance. Q is the peak frequency over
+  the -3 dB width (the phase slope agrees within 1%).
+* F is the output noise at the peak from .noise against the thermal noise of
+  Rp (4kTRp), so a tank with no active devices gives exactly 1.
+* The flicker corner fc is where the flicker generators' share of the noise
+  at the pair's emitters equals the rest, from a .noise sweep of 1 kHz to
+  1 GHz.
+* Ps is the power that the searched amplitude dissipates in Rp.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+     - Unit
+   * - Phase noise at 100 kHz
+     - -70.9
+     - -69.8
+     - -69.6
+     - -72.2
+     - dBc/Hz
+   * - Phase noise at 1 MHz
+     - -93.6
+     - -92.8
+     - -92.6
+     - -94.8
+     - dBc/Hz
+   * - Phase noise at 10 MHz
+     - -114.0
+     - -113.3
+     - -113.1
+     - -115.1
+     - dBc/Hz
+   * - Loaded Q
+     - 10.0
+     - 10.0
+     - 9.6
+     - 10.2
+     -
+   * - Rp, differential
+     - 570
+     - 566
+     - 548
+     - 576
+     - ohm
+   * - Small-signal peak
+     - 11.60
+     - 11.58
+     - 11.70
+     - 11.54
+     - GHz
+   * - F
+     - 9.4
+     - 11.6
+     - 8.9
+     - 11.0
+     -
+   * - Flicker corner
+     - 107
+     - 125
+     - 128
+     - 99
+     - kHz
+   * - Share of the VCO pair in the noise at the peak
+     - 75
+     - 77
+     - 72
+     - 80
+     - %
+   * - Share of the kit's poly resistors
+     - 1.3
+     - 1.1
+     - 1.7
+     - 0.8
+     - %
+
+All figures are at the 24 GHz output, from run P1 (model records stand in as
+the chain's C3 operating points, extracted core, rest schematic).
+
+The estimate has known limits. The tank's Q is taken small-signal, with the
+varactors and the pair at their DC operating point, while the running tank
+sits 4% higher in frequency (12.05 GHz) at a larger swing. The pair is held
+in its balanced state, where it is most noisy; in the running oscillator it
+switches and adds noise only near the zero crossings, so F is high and the
+phase noise from 1 to 10 MHz is a pessimistic figure. There is no
+cyclostationary up-conversion of flicker noise: Leeson's fc stands in for it,
+and taking fc as the flicker corner of the tail and the pair assumes that
+every bit of it turns into phase. The figure at 100 kHz rests on that
+assumption and is the least certain.
+
+Layout
+------
+
+.. image:: kaods_core_layout.png
+   :alt: kaods_core layout
+
+The drawn driver-and-doubler core, 8264 um2, rendered by ``make layout-png``
+from the GDS that ``make build`` draws. The driver pair (left of centre) and
+the doubler pair (right) each sit in two rows of 8 kit npn13G2 cells in
+common centroid in both axes, with the transformer T1's ports between them
+and the output on the right. Every doubler emitter has its own via stack
+into the TopMetal ground plane. The core is DRC clean in the kit's KLayout
+deck and matches its schematic in LVS. The coils, the transformer and every
+other block are not drawn yet.
+
+Runs
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Command
+     - Source
+   * - C3
+     - ``.ci/run`` on a clean clone (``make test``, both sign-off configurations at the four corners)
+     - schematic blocks, extracted core, and the logic in Icarus
+   * - D1
+     - ``signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1``
+     - extracted core
+   * - P1
+     - ``signoff sim`` of the phase_noise bench at the four corners, with the chain's C3 operating points as its records
+     - extracted core, rest schematic, Leeson estimate
