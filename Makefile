@@ -74,11 +74,14 @@ band-step: build
 phase-noise: build
 	signoff sim $(CONFIG) phase_noise --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/phase_noise -j 2
 
-# the datasheet's plots: the model's records and the core bench at typical (run D1)
-PLOT_RUN ?= D1
+# the datasheet's plots: the model's records, and the core bench and the chain at typical (runs D1 and D2)
+CORE_RUN ?= D1
+CHAIN_RUN ?= D2
 plots: build
 	signoff sim $(CONFIG) core --corner tt --samples 0 --out build/sim/plots_core -j 1
-	$(PYTHON) -m kaods.plots doc/model build/sim/plots_core/spec/core/tt/core.raw $(PLOT_RUN)
+	signoff sim $(CONFIG) chain --corner tt --samples 0 --out build/sim/plots_chain -j 1
+	$(PYTHON) -m kaods.plots doc/model build/sim/plots_chain/spec/chain/tt/chain_search.raw $(CHAIN_RUN) \
+	    build/sim/plots_core/spec/core/tt/core.raw $(CORE_RUN)
 
 # every block bench at the crossings of supply, temperature and passives, outside CI
 crossings: build

@@ -101,7 +101,7 @@ through the source impedance given.
      - input
      - bench
      - 1.12 V and 0.95 V
-     - detector threshold; thr_p - thr_n is the single-ended tank peak to clear (through 1 kohm)
+     - detector threshold (through 1 kohm); at these levels the detector trips at a single-ended tank peak of about 240 mV
    * - clk
      - input
      - bench

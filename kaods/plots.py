@@ -11,7 +11,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
-from kaods import raw, spectrum  # noqa: E402
+from kaods import chain, measure, raw, spectrum  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 COLOURS = {"tt": "black", "ss_cold": "tab:blue", "ss_hot": "tab:red", "ff_cold": "tab:green"}
@@ -145,20 +145,43 @@ def core_spectra(path):
     return spectra
 
 
-def output_spectrum(path, run, target):
+def chain_spectrum(path):
+    """Output spectrum in dBm of the chain's search run, over the whole cycles
+    between the end of the search and power-down, and the VCO frequency."""
+    run = raw.read(path)
+    t = run.time
+    vdd = float(np.median(run["v(vcc)"]))
+    en_time = chain.rising_time(t, run["v(en)"], vdd / 2)
+    start = chain.rising_time(t, run["v(done)"], vdd / 2, after=en_time) + chain.SETTLE_AFTER_DONE
+    diff = chain.differential(run)
+    f_vco = measure.frequency(t, diff, start, chain.PD_AT)
+    cycles = int((chain.PD_AT - start) * f_vco)
+    freqs, amps = spectrum.spectrum(t, run["v(rfout)"], f_vco, cycles, t_stop=chain.PD_AT)
+    return f_vco, freqs, 10 * np.log10(np.maximum(amps, 1e-9) ** 2 / (2 * 50.0) / 1e-3)
+
+
+def harmonic_points(freqs, dbm, f0, top=80e9):
+    harmonics = np.arange(1, int(top / f0) + 1) * f0
+    index = [int(np.argmin(np.abs(freqs - f))) for f in harmonics]
+    return freqs[index] / 1e9, dbm[index]
+
+
+def output_spectrum(chain_raw, chain_run, core_raw, core_run, target):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for (label, (freqs, dbm)), colour in zip(core_spectra(path).items(), ("tab:blue", "tab:red")):
-        harmonics = np.arange(1, int(80e9 / F_DRIVE) + 1) * F_DRIVE
-        index = [int(np.argmin(np.abs(freqs - f))) for f in harmonics]
-        axis.vlines(freqs[index] / 1e9, -120, dbm[index], color=colour, alpha=0.7)
-        axis.plot(freqs[index] / 1e9, dbm[index], "o", color=colour, label=label)
+    f_vco, freqs, dbm = chain_spectrum(chain_raw)
+    x, y = harmonic_points(freqs, dbm, f_vco)
+    axis.vlines(x, -120, y, color="black")
+    axis.plot(x, y, "o", color="black", label=f"whole circuit after the search ({chain_run})")
+    for (label, (core_freqs, core_dbm)), colour in zip(core_spectra(core_raw).items(), ("tab:blue", "tab:red")):
+        x, y = harmonic_points(core_freqs, core_dbm, F_DRIVE)
+        axis.plot(x, y, "_", markersize=14, markeredgewidth=2, color=colour, label=f"core bench, {label} ({core_run})")
     axis.set_ylim(-100, 10)
     axis.set_xlabel("frequency (GHz)")
     axis.set_ylabel("power into 50 ohm (dBm)")
-    axis.set_title(f"Output spectrum at tt, core bench run {run}\n"
-                   "extracted core, 12.0625 GHz drive", fontsize=10)
+    axis.set_title(f"Output spectrum at tt, harmonics of the VCO at {f_vco / 1e9:.3f} GHz\n"
+                   "extracted core, rest schematic", fontsize=10)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=8)
+    axis.legend(fontsize=7, loc="lower left")
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
     plt.close(figure)
@@ -167,6 +190,8 @@ def output_spectrum(path, run, target):
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("records", help="folder of the model's records, one CORNER.json each")
+    parser.add_argument("chain_raw", help="chain_search.raw of the chain at tt")
+    parser.add_argument("chain_run", help="label of that chain run")
     parser.add_argument("core_raw", help="core.raw of the core bench at tt")
     parser.add_argument("core_run", help="label of that core bench run")
     parser.add_argument("--out", default="doc", help="folder for the PNGs")
@@ -179,8 +204,9 @@ def main():
         tuning(records, out / "tuning.png")
         output_power(records, out / "output_power.png")
         amplitude(records, out / "amplitude.png")
-        output_spectrum(arguments.core_raw, arguments.core_run, out / "output_spectrum.png")
-    except (PlotError, raw.RawFileError, spectrum.SpectrumError) as error:
+        output_spectrum(arguments.chain_raw, arguments.chain_run, arguments.core_raw, arguments.core_run,
+                        out / "output_spectrum.png")
+    except (PlotError, raw.RawFileError, measure.MeasureError, spectrum.SpectrumError) as error:
         raise SystemExit(f"plots: {error}")
 
 
