@@ -4,9 +4,8 @@ KAODS datasheet
 KAODS is the 24 GHz carrier source of a wearable Doppler vital-sign radar on
 IHP SG13G2. It puts about 0 dBm (-1.7 to 2.2 dBm over the corners) into
 50 ohm anywhere in the 24.00 to 24.25 GHz ISM band from one 1.2 V rail
-(1.08 to 1.32 V, -20 to 85 C). A
-12 GHz LC VCO drives a limiting npn13G2 driver, which feeds a balanced
-push-push doubler through a transformer. The doubler's tied collectors sit in
+(1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO drives a limiting npn13G2
+driver, which feeds a balanced push-push doubler through a transformer. The doubler's tied collectors sit in
 a 24 GHz tank, and a band-pass network (a 48 GHz block in its series arm and a
 48 GHz trap at the port) matches that node to 50 ohm.
 
@@ -53,9 +52,9 @@ lumped models with a Q of 10.
 Pins
 ----
 
-The analog part is the subcircuit kaods_top (its pins are the first block of
-the table), and the search logic kaods_search connects to it through the
-code and dec pins. In the characterisation benches the search runs in
+The analog part is the subcircuit kaods_top, and the search logic
+kaods_search connects to it through the code and dec pins. The table lists
+the pins of kaods_top first, then those of kaods_search. In the characterisation benches the search runs in
 Icarus Verilog inside ngspice, and every input below is driven by the bench
 through the source impedance given.
 
@@ -101,7 +100,7 @@ through the source impedance given.
      - input
      - bench
      - 1.12 V and 0.95 V
-     - detector threshold (through 1 kohm); at these levels the detector trips at a single-ended tank peak of about 240 mV
+     - detector threshold, through 1 kohm. At these levels the detector trips at a single-ended tank peak of about 240 mV
    * - clk
      - input
      - bench
@@ -198,7 +197,7 @@ Operating conditions
 KAODS is characterised at four corners: tt (typical devices, 1.2 V, 27 C),
 ss_cold (slow devices, 1.08 V, -20 C, worst-case resistors, capacitors and
 HBTs), ss_hot (as ss_cold at 85 C) and ff_cold (fast devices, 1.32 V, -20 C,
-best-case passives). The crossings that these corners leave out (slow and
+best-case resistors, capacitors and HBTs). The crossings that these corners leave out (slow and
 cold at 1.32 V, fast and hot at 1.08 V, passives against devices) were run
 once per block and are reported in the document Crossings.
 
@@ -276,12 +275,12 @@ that corner is named.
      - dB
      - core bench, extracted core, C3
    * - 72 GHz below the output
-     - worse drive, tt only
-     -
+     - worse drive
+     - 21.7 (ss_cold)
      - 22.7
-     -
+     - 25.8 (ss_hot)
      - dB
-     - core bench, extracted core, D1
+     - core bench, extracted core, D1 and D3
    * - Doubler collector-emitter peak
      - worse drive
      - 1.02 (ss_hot)
@@ -392,12 +391,17 @@ Output spectrum
 .. image:: output_spectrum.png
    :alt: Output spectrum at tt
 
-The output into 50 ohm at tt, read over the last 48 whole cycles of each
-drive of the core bench (run D1: the extracted core with T1 and the output
-network, driven from a 12.0625 GHz source at 0.4 and 0.8 V differential
-peak). The band-pass network keeps the 12, 36 and 48 GHz components 47 dB or
-more below the output, while the 72 GHz component (the sixth harmonic of
-the drive) is only 23 to 28 dB below it.
+The output into 50 ohm at tt at each harmonic of the VCO. The dots are the
+whole circuit after the search (run D2: band 4, vtune 0.577 V, code 2, the
+VCO at 12.046 GHz), read over the whole cycles between the end of the search
+and power-down. The bars are the core bench (run D1: the extracted core with
+T1 and the output network, driven from a 12.0625 GHz source at 0.4 and 0.8 V
+differential peak), read over the last 48 whole cycles of each drive. After
+the search the output is 1.3 dBm, and the 12, 36 and 48 GHz components are
+55 dB or more below it. The 72 GHz component (the sixth harmonic of the VCO)
+is only 26 dB below the output there, and 22 to 26 dB below it on the core
+bench over the corners, because the band-pass network traps 48 GHz but
+passes 72 GHz.
 
 Tuning
 ~~~~~~
@@ -623,6 +627,12 @@ Runs
      - schematic blocks, extracted core, and the logic in Icarus
    * - D1
      - ``signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1``
+     - extracted core
+   * - D2
+     - ``signoff sim signoff/kaods.toml chain --corner tt --samples 0 --out build/sim/D2 -j 1`` (every figure equal to C3's)
+     - extracted core, rest schematic, logic in Icarus
+   * - D3
+     - ``signoff sim signoff/kaods.toml core --corner ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/D3 -j 1``
      - extracted core
    * - P1
      - ``signoff sim`` of the phase_noise bench at the four corners, with the chain's C3 operating points as its records

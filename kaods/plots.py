@@ -167,7 +167,7 @@ def harmonic_points(freqs, dbm, f0, top=80e9):
 
 
 def output_spectrum(chain_raw, chain_run, core_raw, core_run, target):
-    figure, axis = plt.subplots(figsize=(6, 4))
+    figure, axis = plt.subplots(figsize=(6, 4.8))
     f_vco, freqs, dbm = chain_spectrum(chain_raw)
     x, y = harmonic_points(freqs, dbm, f_vco)
     axis.vlines(x, -120, y, color="black")
@@ -181,7 +181,7 @@ def output_spectrum(chain_raw, chain_run, core_raw, core_run, target):
     axis.set_title(f"Output spectrum at tt, harmonics of the VCO at {f_vco / 1e9:.3f} GHz\n"
                    "extracted core, rest schematic", fontsize=10)
     axis.grid(alpha=0.3)
-    axis.legend(fontsize=7, loc="lower left")
+    axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.15), ncol=2)
     figure.tight_layout()
     figure.savefig(target, dpi=DPI)
     plt.close(figure)
