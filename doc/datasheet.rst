@@ -398,7 +398,7 @@ and power-down. The bars are the core bench (run D1: the extracted core with
 T1 and the output network, driven from a 12.0625 GHz source at 0.4 and 0.8 V
 differential peak), read over the last 48 whole cycles of each drive. After
 the search the output is 1.3 dBm, and the 12, 36 and 48 GHz components are
-55 dB or more below it. The 72 GHz component (the sixth harmonic of the VCO)
+54 dB or more below it. The 72 GHz component (the sixth harmonic of the VCO)
 is only 26 dB below the output there, and 22 to 26 dB below it on the core
 bench over the corners, because the band-pass network traps 48 GHz but
 passes 72 GHz.
