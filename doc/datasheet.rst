@@ -438,7 +438,7 @@ trial code, waits 7 cycles for the tank and the detector to settle, then
 samples dec. The result is the lowest clearing code plus one, saturated at
 15. If no code clears, the code is 15 and fail is set. done rises at most 42
 cycles after en (42.0 ns in Icarus over every outcome, run C3), within the
-specification's 50 ns. In the chain at the four corners it took 33.3 to
+required 50 ns. In the chain at the four corners it took 33.3 to
 41.3 ns.
 
 For example, at tt the amplitude first clears the trip at code 1, so the
@@ -477,8 +477,8 @@ and started by a 1 mV kick once the tail has woken).
      - 1.70
      - ns
 
-Both come from the chain with the extracted core, run C3. The plan allows
-2 ns for the tail to wake, and the chain misses that at three corners,
+Both come from the chain with the extracted core, run C3. The design budget
+for the tail's wake is 2 ns, which the chain misses at three corners,
 although the tail on its own settles in 1.14 to 1.69 ns.
 
 Phase noise (estimate)

@@ -51,7 +51,11 @@ def load_records(folder):
             raise PlotError(f"{path}: {error}") from error
         if not isinstance(record, dict):
             raise PlotError(f"{path}: not a record")
-        for key in ("run", "source", "tuning", "amplitude", "trip_v", "band_sweep"):
+        # a corner whose model run failed keeps its record of the failure, and
+        # the plots leave it out and say so
+        keys = ("run", "source", "failure") if "failure" in record else \
+            ("run", "source", "tuning", "amplitude", "trip_v", "band_sweep")
+        for key in keys:
             if key not in record:
                 raise PlotError(f"{path}: no {key!r}")
         records[corner] = record
@@ -60,21 +64,44 @@ def load_records(folder):
 
 def run_label(records):
     runs = sorted({str(record["run"]) for record in records.values()})
-    return ", ".join(runs)
+    label = ", ".join(runs)
+    failed = [corner for corner in CORNERS if "failure" in records[corner]]
+    if failed:
+        label += f"\nno figures at {', '.join(failed)}, where the model run failed"
+    return label
+
+
+def plotted(records):
+    return [corner for corner in CORNERS if "failure" not in records[corner]]
+
+
+def output_ghz(values, name):
+    """Band frequencies as output frequencies. The agreed record holds the
+    VCO's frequency, and some records hold the output's, so each list is
+    taken by its range and anything else is refused."""
+    if np.all((values > 10) & (values < 15)):
+        return 2 * values
+    if np.all((values > 20) & (values < 30)):
+        return values
+    raise PlotError(f"{name} lies neither at 10 to 15 GHz (VCO) nor at 20 to 30 GHz (output)")
 
 
 def tuning(records, target):
     figure, axes = plt.subplots(2, 2, figsize=(8, 6), sharex=True, sharey=True)
     for axis, corner in zip(axes.flat, CORNERS):
+        if corner not in plotted(records):
+            axis.set_title(f"{corner}: no record", fontsize=10)
+            continue
         table = records[corner]["tuning"]
         if not isinstance(table, dict) or not isinstance(table.get("bands"), dict):
             raise PlotError(f"{corner}: tuning has no bands")
         vtune = number_list(table.get("vtune_v"), f"{corner} tuning vtune_v")
         for band in range(8):
-            f_vco = number_list(table["bands"].get(str(band)), f"{corner} band {band}", len(vtune))
-            axis.plot(vtune, 2 * f_vco, label=str(band))
+            freq = number_list(table["bands"].get(str(band)), f"{corner} band {band}", len(vtune))
+            axis.plot(vtune, output_ghz(freq, f"{corner} band {band}"), label=str(band))
         axis.axhspan(*BAND_EDGES_GHZ, color="0.8", zorder=0)
-        axis.set_title(corner, fontsize=10)
+        code = table.get("code")
+        axis.set_title(corner if code is None else f"{corner}, code {code}", fontsize=10)
         axis.grid(alpha=0.3)
     for axis in axes[1]:
         axis.set_xlabel("vtune (V)")
@@ -89,7 +116,7 @@ def tuning(records, target):
 
 def output_power(records, target):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
+    for corner in plotted(records):
         sweep = records[corner]["band_sweep"]
         if not isinstance(sweep, dict):
             raise PlotError(f"{corner}: band_sweep is not a table")
@@ -110,7 +137,7 @@ def output_power(records, target):
 
 def amplitude(records, target):
     figure, axis = plt.subplots(figsize=(6, 4))
-    for corner in CORNERS:
+    for corner in plotted(records):
         table = records[corner]["amplitude"]
         if not isinstance(table, dict):
             raise PlotError(f"{corner}: amplitude is not a table")

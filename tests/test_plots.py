@@ -54,3 +54,24 @@ def test_garbled_record_fails(tmp_path, damage):
         loaded = plots.load_records(tmp_path)
         plots.tuning(loaded, tmp_path / "tuning.png")
         plots.amplitude(loaded, tmp_path / "amplitude.png")
+
+
+def test_failed_corner_is_left_out_and_named(tmp_path):
+    records = {corner: record() for corner in plots.CORNERS}
+    records["ff_cold"] = {"run": "T0", "source": "test", "failure": "model: ngspice stopped"}
+    write(tmp_path, records)
+    loaded = plots.load_records(tmp_path)
+    assert plots.plotted(loaded) == ["tt", "ss_cold", "ss_hot"]
+    assert "ff_cold" in plots.run_label(loaded)
+    plots.tuning(loaded, tmp_path / "tuning.png")
+    plots.output_power(loaded, tmp_path / "output_power.png")
+    plots.amplitude(loaded, tmp_path / "amplitude.png")
+
+
+def test_band_frequencies_by_range():
+    import numpy as np
+    assert list(plots.output_ghz(np.array([12.0, 12.1]), "band")) == [24.0, 24.2]
+    assert list(plots.output_ghz(np.array([24.0, 24.2]), "band")) == [24.0, 24.2]
+    for values in ([12.0, 24.0], [6.0, 6.1], [48.0, 48.2]):
+        with pytest.raises(plots.PlotError):
+            plots.output_ghz(np.array(values), "band")
