@@ -372,13 +372,20 @@ that corner is named.
      - 461.9
      - ps
      - comparator bench, schematic, C3
+   * - Output power, model against the whole circuit
+     - model's prediction against one whole-circuit run
+     - 0.22 (tt)
+     - 0.22
+     - 0.44 (ff_cold)
+     - dB
+     - model, M3
    * - Phase noise at 24 GHz, estimate
      - 1 MHz offset, searched band and code
      - -94.8 (ff_cold)
-     - -93.6
-     - -92.6 (ss_hot)
+     - -93.8
+     - -92.9 (ss_hot)
      - dBc/Hz
-     - Leeson estimate, extracted core, rest schematic, P1
+     - Leeson estimate, extracted core, rest schematic, P3
 
 The comparator's decision at ss_cold misses its own budget of 300 ps (it still
 decides every case within half a clock cycle), and the search still finds the
@@ -409,9 +416,9 @@ Tuning
 .. image:: tuning.png
    :alt: Tuning curves of every band at each corner
 
-The output frequency of each band against vtune at every corner, from the
-model's records (see the caption for the run). The grey strip is the ISM
-band. The varactor gives an S-shaped curve whose knee moves with the corner,
+The output frequency of each band against vtune at every corner with the
+tail at code 15, from the model's records of run M3. The grey strip is the
+ISM band. The varactor gives an S-shaped curve whose knee moves with the corner,
 so a calibration sweeps the chosen band in 0.1 V steps and interpolates,
 rather than drawing a line between its ends.
 
@@ -419,7 +426,9 @@ rather than drawing a line between its ends.
    :alt: Output power across the band at each corner
 
 The output power across 24.00 to 24.25 GHz at each corner, predicted by the
-model from the doubler's conversion curve and the searched amplitude.
+model (run M3) from the doubler's conversion curve and the searched
+amplitude. The model's output power agrees with one whole-circuit run at
+each corner within 0.22 to 0.44 dB.
 
 Search and amplitude
 --------------------
@@ -428,7 +437,7 @@ Search and amplitude
    :alt: VCO amplitude against tail code
 
 The VCO's differential peak amplitude against the tail code at each corner,
-from the model's records, with the detector's trip (dotted) and the limits
+from the model's records of run M3, with the detector's trip (dotted) and the limits
 of 0.4 and 0.8 V after the search (dashed). The search picks the first code
 above the trip and adds one.
 
@@ -441,8 +450,10 @@ cycles after en (42.0 ns in Icarus over every outcome, run C3), within the
 required 50 ns. In the chain at the four corners it took 33.3 to
 41.3 ns.
 
-For example, at tt the amplitude first clears the trip at code 1, so the
-search keeps code 2 and the tank settles at 0.571 V differential peak.
+For example, in the chain at tt (run C3) the amplitude first clears the trip
+at code 1, so the search keeps code 2 and the tank settles at 0.571 V
+differential peak. The model (run M3) puts the first clearing code one
+higher at tt, ss_cold and ss_hot.
 
 Power-down
 ~~~~~~~~~~
@@ -524,68 +535,77 @@ the bench phase_noise):
      - ff_cold
      - Unit
    * - Phase noise at 100 kHz
-     - -70.9
+     - -71.1
+     - -70.0
      - -69.8
-     - -69.6
      - -72.2
      - dBc/Hz
    * - Phase noise at 1 MHz
-     - -93.6
-     - -92.8
-     - -92.6
+     - -93.8
+     - -93.0
+     - -92.9
      - -94.8
      - dBc/Hz
    * - Phase noise at 10 MHz
-     - -114.0
+     - -114.2
+     - -113.5
      - -113.3
-     - -113.1
      - -115.1
      - dBc/Hz
+   * - Band, code and vtune (model)
+     - 4, 3, 0.562 V
+     - 3, 7, 0.619 V
+     - 3, 7, 0.531 V
+     - 6, 1, 0.534 V
+     -
    * - Loaded Q
-     - 10.0
-     - 10.0
+     - 10.1
+     - 10.1
      - 9.6
      - 10.2
      -
    * - Rp, differential
-     - 570
-     - 566
-     - 548
-     - 576
+     - 573
+     - 568
+     - 550
+     - 582
      - ohm
    * - Small-signal peak
+     - 11.64
      - 11.60
-     - 11.58
-     - 11.70
-     - 11.54
+     - 11.72
+     - 11.60
      - GHz
    * - F
-     - 9.4
-     - 11.6
-     - 8.9
-     - 11.0
+     - 10.0
+     - 12.2
+     - 9.3
+     - 11.2
      -
    * - Flicker corner
-     - 107
-     - 125
-     - 128
+     - 108
+     - 127
+     - 130
      - 99
      - kHz
    * - Share of the VCO pair in the noise at the peak
      - 75
-     - 77
-     - 72
-     - 80
+     - 78
+     - 73
+     - 79
      - %
    * - Share of the kit's poly resistors
-     - 1.3
+     - 1.2
      - 1.1
-     - 1.7
+     - 1.6
      - 0.8
      - %
 
-All figures are at the 24 GHz output, from run P1 (model records stand in as
-the chain's C3 operating points, extracted core, rest schematic).
+All figures are at the 24 GHz output, from run P3 (the model's records of run
+M3 for the operating point, extracted core, rest schematic). Most of the
+noise at the peak comes from the VCO pair, and at tt the rest is shared by
+the varactors (about 12%), the coil's loss (11%), the band switches and the
+poly resistors.
 
 The estimate has known limits. The tank's Q is taken small-signal, with the
 varactors and the pair at their DC operating point, while the running tank
@@ -634,6 +654,12 @@ Runs
    * - D3
      - ``signoff sim signoff/kaods.toml core --corner ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/D3 -j 1``
      - extracted core
-   * - P1
-     - ``signoff sim`` of the phase_noise bench at the four corners, with the chain's C3 operating points as its records
+   * - M3
+     - ``make model-records MODEL_RUN=M3`` (the records in doc/model)
+     - model fitted to schematic block runs with the extracted core
+   * - P3
+     - ``make phase-noise`` with the records of M3 (``--out build/sim/P3``)
      - extracted core, rest schematic, Leeson estimate
+   * - D4
+     - ``python3 -m kaods.plots doc/model build/sim/D2/spec/chain/tt/chain_search.raw D2 build/sim/D1/spec/core/tt/core.raw D1``
+     - the plots, from M3, D1 and D2
