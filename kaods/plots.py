@@ -19,6 +19,7 @@ BAND_EDGES_GHZ = (24.00, 24.25)
 POUT_LIMIT_DBM = -6.0
 AMPLITUDE_LIMITS_V = (0.4, 0.8)
 DPI = 80
+GENERATOR = {"Software": "python3 -m kaods.plots (generated, do not edit)"}
 
 # the core bench's drive and its two windows (see the core bench's deck)
 F_DRIVE = 12.0625e9
@@ -110,7 +111,7 @@ def tuning(records, target):
     axes[0, 1].legend(title="band", fontsize=7, ncol=2)
     figure.suptitle(f"Tuning curves, model run {run_label(records)}", fontsize=10)
     figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
+    figure.savefig(target, dpi=DPI, metadata=GENERATOR)
     plt.close(figure)
 
 
@@ -131,7 +132,7 @@ def output_power(records, target):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
+    figure.savefig(target, dpi=DPI, metadata=GENERATOR)
     plt.close(figure)
 
 
@@ -155,7 +156,7 @@ def amplitude(records, target):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
     figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
+    figure.savefig(target, dpi=DPI, metadata=GENERATOR)
     plt.close(figure)
 
 
@@ -210,7 +211,7 @@ def output_spectrum(chain_raw, chain_run, core_raw, core_run, target):
     axis.grid(alpha=0.3)
     axis.legend(fontsize=7, loc="upper center", bbox_to_anchor=(0.5, -0.15), ncol=2)
     figure.tight_layout()
-    figure.savefig(target, dpi=DPI)
+    figure.savefig(target, dpi=DPI, metadata=GENERATOR)
     plt.close(figure)
 
 
