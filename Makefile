@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings model-records search-table
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -73,3 +73,20 @@ band-step: build
 # every block bench at the crossings of supply, temperature and passives, outside CI
 crossings: build
 	$(PYTHON) -m kaods.crossings
+
+# the model bench at every corner, one at a time (each runs three ngspice at
+# once), and its records under doc/model; a corner that fails is recorded too
+MODEL_RUN ?= M1
+MODEL_SIM := build/model
+MODEL_CORNERS := tt ss_cold ss_hot ff_cold
+model-records: build
+	rm -rf $(MODEL_SIM)
+	status=0; \
+	for corner in $(MODEL_CORNERS); do \
+	    signoff sim $(CONFIG) model --corner $$corner --samples 0 --out $(MODEL_SIM)/$$corner -j 1 || status=1; \
+	done; \
+	$(PYTHON) -m kaods.model_records records $(MODEL_RUN) $(MODEL_SIM) doc/model && test $$status -eq 0
+
+# the search's table for the cocotb bench, from the model records
+search-table:
+	$(PYTHON) -m kaods.model_records search-table $(MODEL_RUN) doc/model tests/cases/search_params.json

@@ -1,0 +1,397 @@
+"""Model bench: block runs at one corner, the model fitted to them, and one
+whole-circuit run at the model's band, Vtune and code to hold it against.
+
+Every run is the chain deck's circuit with the code held through the kit
+buffers (benches/chain_steps.py makes it), so each block sees its own loads,
+except the conversion run, which is the core bench's circuit with its drive
+stepped. Everything is written in $SIGNOFF_DIR.
+"""
+
+import json
+import os
+import re
+import resource
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "benches"))
+import chain_steps  # noqa: E402
+from kaods import chain, measure, model, raw, spectrum  # noqa: E402
+
+NS = 1e-9
+WORKERS = 3
+TANK_VECTORS = "v(tp) v(tn)"
+
+# Tuning: one run a Vtune, every band in turn at code 15, in Gray order. When
+# every band bit moves at once (3 to 4) the tank passes through band 7 and
+# takes 0.3 ns longer to settle. A 50 mV kick starts the tank within the first
+# segment.
+BAND_ORDER = (0, 1, 3, 2, 6, 7, 5, 4)
+TUNES = tuple(round(0.2 + 0.1 * k, 2) for k in range(8))
+TUNE_GROUPS = (TUNES[0:3], TUNES[3:6], TUNES[6:8])
+TUNE_KICK = 50
+TUNE_FIRST = 1.2 * NS
+TUNE_SEGMENT = 0.8 * NS
+TUNE_WINDOW = 0.35 * NS
+TUNE_STOP = TUNE_FIRST + (chain.BANDS - 1) * TUNE_SEGMENT
+
+# Amplitude: code 0 from a 50 mV kick, then every code upwards, then a step
+# down and up again for the detector's response. Every code is reached from
+# below, because the detector droops slowly after a step down.
+AMP_BAND, AMP_TUNE = 4, 0.55
+AMP_KICK = 50
+AMP_ZERO = 3.0 * NS
+AMP_SEGMENT = 1.2 * NS
+AMP_WINDOW = 0.4 * NS
+AMP_DOWN_AT = AMP_ZERO + 15 * AMP_SEGMENT
+AMP_DOWN_CODE = 7
+AMP_UP_AT = AMP_DOWN_AT + 4.0 * NS
+AMP_STOP = AMP_UP_AT + 2.0 * NS
+AMP_VECTORS = "v(tp) v(tn) v(xtop.vdet) v(xtop.vrep)"
+
+# Conversion: the core bench's circuit, its drive moved from level to level
+# over a whole number of cycles. The stand-in tank rings for about 2 ns after
+# a step, so each level is held for 4 ns and the change is ramped over 1 ns.
+F_DRIVE = 12.0625e9
+DRIVE_SOURCE = (1.0, 1.5, 2.0, 2.5, 3.0, 3.5)
+DRIVE_FIRST_CYCLES = 48
+DRIVE_CYCLES = 48
+DRIVE_RAMP_CYCLES = 12
+DRIVE_WINDOW_CYCLES = 16
+CORE_VECTORS = "v(tp) v(tn) v(rfout)"
+
+# whole circuit at the model's point, read over whole cycles at the end
+FINAL_STOP = 5.0 * NS
+FINAL_WINDOW = 1.5 * NS
+FINAL_VECTORS = "v(tp) v(tn) v(rfout)"
+
+
+class BenchError(Exception):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_DIR", "SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_VDD", "PDK_ROOT")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"{', '.join(missing)} not set")
+    return {name: os.environ[name] for name in names}
+
+
+def spiceinit(env):
+    """The kit's OSDI lines, with its paths spelt out, for every ngspice run here."""
+    kit = Path(env["PDK_ROOT"]) / "ihp-sg13g2"
+    text = (kit / "libs.tech/ngspice/.spiceinit").read_text()
+    lines = [line.replace("$PDK_ROOT/$PDK", str(kit)).replace("'", "")
+             for line in text.splitlines() if line.strip().startswith("osdi")]
+    if not lines:
+        raise BenchError("the kit's .spiceinit names no OSDI model")
+    (Path(env["SIGNOFF_DIR"]) / ".spiceinit").write_text("\n".join(lines) + "\n")
+
+
+def expand(text, env):
+    return text.replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", env["PDK_ROOT"])
+
+
+def deck(title, circuit, control, env):
+    body = [line for line in circuit.splitlines()[1:] if line.strip().lower() != ".end"]
+    lines = [f"KAODS model: {title}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
+    lines += body + [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def whole_circuit(code, env, hold_clock=False):
+    text = expand((ROOT / "benches/chain.sp").read_text(), env)
+    circuit = chain_steps.held_code_circuit(text, code)
+    if hold_clock:
+        # the comparator held in reset, so the detector's output carries no kickback
+        circuit, count = re.subn(r"^Bclk clk_src 0 v = .*$", "Bclk clk_src 0 v = {vdd}", circuit, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError("the chain deck's clock source was not found")
+    return circuit
+
+
+def code_steps(codes, starts, vdd):
+    """Code pins held by piecewise-linear sources, a code from each start time."""
+    sources = {}
+    for bit in range(4):
+        levels = [vdd * ((code >> bit) & 1) for code in codes]
+        sources[f"vhold{bit}"] = chain.step_wave(levels[1:], starts[1:], levels[0])
+    return sources
+
+
+def with_code_waves(circuit, waves):
+    for bit in range(4):
+        wave = chain_steps.wave_text(waves[f"vhold{bit}"])
+        circuit, count = re.subn(rf"^(Vhold{bit} \S+ \S+) .*$", rf"\g<1> pwl({wave})", circuit, flags=re.M | re.I)
+        if count != 1:
+            raise BenchError(f"code hold source {bit} was not found")
+    return circuit
+
+
+# decks
+
+
+def tune_run(tune):
+    return f"model_tune_{chain.tune_label(tune)}"
+
+
+def band_starts():
+    """Start of each segment, in BAND_ORDER."""
+    return [0.0] + [TUNE_FIRST + (k - 1) * TUNE_SEGMENT for k in range(1, chain.BANDS)]
+
+
+def tune_sources(tune, vdd):
+    sources = {"vtune": chain.held(tune), "ikick": [(t, TUNE_KICK * i) for t, i in chain.kick()]}
+    starts = band_starts()
+    for bit in range(3):
+        levels = [vdd * chain.band_bits(band)[bit] for band in BAND_ORDER]
+        sources[f"vb{bit}"] = chain.step_wave(levels[1:], starts[1:], levels[0])
+    return sources
+
+
+def tune_deck(tunes, env, vdd):
+    control = []
+    for index, tune in enumerate(tunes):
+        control += chain_steps.run_lines(tune_run(tune), tune_sources(tune, vdd), "first_step", TUNE_STOP,
+                                         TANK_VECTORS, first=index == 0)
+    return deck(f"tuning at vtune {', '.join(map(str, tunes))} V", whole_circuit(chain.TABLE_CODE, env), control, env)
+
+
+def amp_codes():
+    codes = list(range(16)) + [AMP_DOWN_CODE, 15]
+    starts = [0.0] + [AMP_ZERO + k * AMP_SEGMENT for k in range(15)]
+    return codes, starts + [AMP_DOWN_AT, AMP_UP_AT]
+
+
+def amp_ends():
+    """End of each code's settled segment, codes 0 to 15."""
+    return [AMP_ZERO + k * AMP_SEGMENT for k in range(16)]
+
+
+def amp_deck(env, vdd):
+    codes, starts = amp_codes()
+    circuit = with_code_waves(whole_circuit(chain.TABLE_CODE, env, hold_clock=True), code_steps(codes, starts, vdd))
+    sources = chain.point_sources(AMP_BAND, AMP_TUNE, vdd)
+    sources["ikick"] = [(t, AMP_KICK * i) for t, i in chain.kick()]
+    control = chain_steps.run_lines("model_amp", sources, "first_step", AMP_STOP, AMP_VECTORS, first=True)
+    return deck("amplitude against code", circuit, control, env)
+
+
+def drive_ends():
+    cycles = [DRIVE_FIRST_CYCLES + k * DRIVE_CYCLES for k in range(len(DRIVE_SOURCE))]
+    return [n / F_DRIVE for n in cycles]
+
+
+def core_deck(env):
+    text = expand((ROOT / "benches/core.sp").read_text(), env)
+    lines = []
+    for line in chain_steps.circuit_lines(text):
+        low = line.strip().lower()
+        # the listed cells come from the netlist, and the drive is replaced
+        if low.startswith(".include") and "/cells/kaods_" in low:
+            continue
+        if re.match(r"v(sp|sn)\d\s", low):
+            continue
+        lines.append(line)
+    points = []
+    for level, end in zip(DRIVE_SOURCE, drive_ends()):
+        start = end - (DRIVE_CYCLES if points else DRIVE_FIRST_CYCLES) / F_DRIVE
+        points += [(start + DRIVE_RAMP_CYCLES / F_DRIVE if points else 0.0, level), (end, level)]
+    lines += [f"Vdrive drive 0 pwl({chain_steps.wave_text(points)})",
+              f"Bsp sp vcc v = v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)",
+              f"Bsn sn vcc v = -v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)"]
+    stop = drive_ends()[-1] + 2e-12
+    control = [f"save {CORE_VECTORS}", f"tran 0.5p {stop:.9g} 0 1p", f"write model_core.raw {CORE_VECTORS}"]
+    return deck("conversion of the core", "\n".join(lines), control, env)
+
+
+def final_deck(prediction, env, vdd):
+    code = prediction.code
+    control = chain_steps.run_lines("model_final", chain.point_sources(prediction.band, prediction.vtune_v, vdd),
+                                    "table_step", FINAL_STOP, FINAL_VECTORS, first=True)
+    return deck(f"whole circuit at band {prediction.band}, code {code}", whole_circuit(code, env), control, env)
+
+
+def simulate(name, text, folder):
+    path = folder / f"{name}.cir"
+    path.write_text(text)
+    with open(folder / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    if result.returncode != 0:
+        raise BenchError(f"{name}: ngspice stopped with exit code {result.returncode}, see {name}.log")
+    return name
+
+
+# fits
+
+
+def tank(run):
+    return run["v(tp)"] - run["v(tn)"]
+
+
+def check_span(run, stop, name):
+    if run.time[-1] < stop * (1 - 1e-6):
+        raise BenchError(f"{name} ends at {run.time[-1] / NS:.3f} ns, short of {stop / NS:.3f} ns")
+
+
+def read_tuning(folder):
+    f_out = np.zeros((chain.BANDS, len(TUNES)))
+    amp = np.zeros_like(f_out)
+    ends = band_starts()[1:] + [TUNE_STOP]
+    for column, tune in enumerate(TUNES):
+        run = raw.read(folder / f"{tune_run(tune)}.raw")
+        check_span(run, TUNE_STOP, tune_run(tune))
+        for band, end in zip(BAND_ORDER, ends):
+            f_out[band, column] = 2 * measure.frequency(run.time, tank(run), end - TUNE_WINDOW, end)
+            amp[band, column] = measure.peak_amplitude(run.time, tank(run), end - TUNE_WINDOW, end)
+    return model.TuningCurves(TUNES, f_out, amp)
+
+
+def cycle_mean(t, v, period, at):
+    return chain.cycle_average(t, v, period, np.asarray(at, dtype=float))
+
+
+def read_amplitude(folder):
+    run = raw.read(folder / "model_amp.raw")
+    check_span(run, AMP_STOP, "amplitude run")
+    t, diff = run.time, tank(run)
+    overdrive = run["v(xtop.vdet)"] - run["v(xtop.vrep)"]
+    amps, freqs, levels = [], [], []
+    for end in amp_ends():
+        start = end - AMP_WINDOW
+        amps.append(measure.peak_amplitude(t, diff, start, end))
+        freqs.append(2 * measure.frequency(t, diff, start, end))
+        levels.append(float(np.mean(measure.window(t, overdrive, start, end)[1])))
+
+    # detector's step response, its output averaged over one tank period
+    period = 2 / np.mean(freqs)
+    grid = np.arange(AMP_DOWN_AT - 0.3 * NS, AMP_STOP, 1e-12)
+    smooth = cycle_mean(t, run["v(xtop.vdet)"], period, grid)
+    steps = []
+    for at, stop in ((AMP_DOWN_AT, AMP_UP_AT), (AMP_UP_AT, AMP_STOP)):
+        before = float(np.mean(smooth[(grid > at - 0.3 * NS) & (grid <= at)]))
+        after = float(np.mean(smooth[(grid > stop - 0.3 * NS) & (grid <= stop)]))
+        inside = (grid >= at) & (grid <= stop)
+        steps.append(model.fit_step_response(grid[inside], smooth[inside], at, before, after))
+    delay, tau = model.slower_step(steps)
+    return np.array(amps), np.array(freqs), np.array(levels), delay, tau
+
+
+def read_conversion(folder):
+    run = raw.read(folder / "model_core.raw")
+    ends = drive_ends()
+    check_span(run, ends[-1], "conversion run")
+    drives, powers = [], []
+    for end in ends:
+        keep = run.time <= end + 0.05 / F_DRIVE
+        t = run.time[keep]
+        freqs, amps = spectrum.spectrum(t, run["v(rfout)"][keep], F_DRIVE, DRIVE_WINDOW_CYCLES, t_stop=end)
+        powers.append(spectrum.dbm(spectrum.tone(freqs, amps, 2 * F_DRIVE)))
+        drives.append(measure.peak_amplitude(t, tank(run)[keep], end - DRIVE_WINDOW_CYCLES / F_DRIVE, end))
+    return model.Conversion(drives, powers)
+
+
+def read_final(folder):
+    run = raw.read(folder / "model_final.raw")
+    check_span(run, FINAL_STOP, "whole-circuit run")
+    t, diff = run.time, tank(run)
+    start = FINAL_STOP - FINAL_WINDOW
+    f_vco = measure.frequency(t, diff, start, FINAL_STOP)
+    cycles = int(FINAL_WINDOW * f_vco)
+    freqs, amps = spectrum.spectrum(t, run["v(rfout)"], f_vco, cycles, points_per_cycle=64, t_stop=t[-1])
+    return {"pout_dbm": spectrum.dbm(spectrum.tone(freqs, amps, 2 * f_vco)),
+            "vco_amp_v": measure.peak_amplitude(t, diff, start, FINAL_STOP),
+            "f_out_ghz": 2 * f_vco / 1e9}
+
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    spiceinit(env)
+
+    # block runs, three at a time
+    jobs = {"model_amp": amp_deck(env, vdd)}
+    jobs.update({f"model_tune_{k}": tune_deck(group, env, vdd) for k, group in enumerate(TUNE_GROUPS)})
+    jobs["model_core"] = core_deck(env)
+    with ThreadPoolExecutor(WORKERS) as pool:
+        done = [pool.submit(simulate, name, text, folder) for name, text in jobs.items()]
+        failed = [str(job.exception()) for job in done if job.exception() is not None]
+    if failed:
+        raise BenchError("; ".join(failed))
+
+    # the model
+    curves = read_tuning(folder)
+    amps, freqs, overdrive, delay, tau = read_amplitude(folder)
+    reference = curves.amplitude(AMP_BAND, AMP_TUNE)
+    tail = model.TailAmplitude(amps, reference)
+    trip = model.detector_trip(amps, overdrive)
+    # the slope where the search lands, printed for the record
+    hz_per_volt = model.fit_swing_shift(amps[:8], freqs[:8])
+    conversion = read_conversion(folder)
+    whole = model.Model(curves, tail, trip, freqs, conversion)
+    prediction = whole.predict()
+    sweep = whole.band_sweep(prediction)
+
+    # the whole circuit at the model's point
+    simulate("model_final", final_deck(prediction, env, vdd), folder)
+    run = read_final(folder)
+
+    figures = {
+        "band": prediction.band,
+        "vtune_v": prediction.vtune_v,
+        "code": prediction.code,
+        "fail": int(prediction.fail),
+        "vco_amp_v": prediction.vco_amp_v,
+        "f_out_ghz": prediction.f_out_ghz,
+        "band_margin_mhz": prediction.band_margin_mhz,
+        "pout_dbm": prediction.pout_dbm,
+        "run_pout_dbm": run["pout_dbm"],
+        "run_vco_amp_v": run["vco_amp_v"],
+        "run_f_out_ghz": run["f_out_ghz"],
+        "pout_err_db": abs(prediction.pout_dbm - run["pout_dbm"]),
+        "trip_v": trip,
+        "tau_ns": tau / NS,
+        "delay_ns": delay / NS,
+        "amp_full_v": amps[-1],
+        "amp_step_min_mv": tail.smallest_step() * 1e3,
+        "shift_mhz_per_mv": hz_per_volt / 1e9,
+        "amp_reference_v": reference,
+    }
+
+    record = {
+        "tuning": {"vtune_v": list(TUNES), "code": chain.TABLE_CODE,
+                   "bands": {str(band): list(curves.f_out[band] / 1e9) for band in range(chain.BANDS)},
+                   "amp_v": {str(band): list(curves.amp[band]) for band in range(chain.BANDS)}},
+        "amplitude": {"code": list(range(model.CODES)), "amp_v": list(amps), "band": AMP_BAND, "vtune_v": AMP_TUNE,
+                      "f_out_ghz": list(freqs / 1e9), "overdrive_v": list(overdrive)},
+        "trip_v": trip,
+        "tau_ns": tau / NS,
+        "delay_ns": delay / NS,
+        "shift_mhz_per_mv": hz_per_volt / 1e9,
+        "conversion": {"drive_v": list(conversion.drive_v), "pout_dbm": list(conversion.pout_dbm)},
+        "band_sweep": {"f_out_ghz": list(sweep[0] / 1e9), "pout_dbm": list(sweep[1])},
+        "prediction": {key: value for key, value in prediction.__dict__.items()},
+        "whole_circuit": run,
+        "pout_err_db": figures["pout_err_db"],
+    }
+    (folder / "model_record.json").write_text(json.dumps(record, indent=1) + "\n")
+
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = usage.ru_utime + usage.ru_stime
+    measure.print_figures(figures)
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, model.ModelError, measure.MeasureError, spectrum.SpectrumError, raw.RawFileError,
+            OSError) as error:
+        sys.exit(f"model: {error}")
