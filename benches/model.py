@@ -41,19 +41,28 @@ TUNE_SEGMENT = 0.8 * NS
 TUNE_WINDOW = 0.35 * NS
 TUNE_STOP = TUNE_FIRST + (chain.BANDS - 1) * TUNE_SEGMENT
 
-# Amplitude: code 0 from a 50 mV kick, then every code upwards, then a step
-# down and up again for the detector's response. Every code is reached from
-# below, because the detector droops slowly after a step down.
-AMP_BAND, AMP_TUNE = 4, 0.55
+# Amplitude: two runs at the band and code-15 Vtune that the tuning curves
+# give, codes 0 to 7 and 8 to 15. Each starts its first code from a 50 mV
+# kick and then steps up a code every two clock cycles, at the rising edge as
+# the search does, so every code is reached from below (the detector droops
+# slowly after a step down). Each code's decision is read at the end of its
+# segment, its amplitude and the detector's overdrive in the reset half
+# before. The second run then holds the comparator in reset and steps the
+# code down and up again for the detector's response.
+AMP_HALVES = (tuple(range(0, 8)), tuple(range(8, 16)))
 AMP_KICK = 50
-AMP_ZERO = 3.0 * NS
-AMP_SEGMENT = 1.2 * NS
-AMP_WINDOW = 0.4 * NS
-AMP_DOWN_AT = AMP_ZERO + 15 * AMP_SEGMENT
+AMP_FIRST = 3.5 * NS
+AMP_SEGMENT = 2.0 * NS
+AMP_WINDOW = (0.9 * NS, 0.5 * NS)
+AMP_QUIET = (0.75 * NS, 0.52 * NS)
+AMP_DECISION = 0.02 * NS
+AMP_CODES_END = AMP_FIRST + 7 * AMP_SEGMENT
+AMP_CLOCK_HELD = AMP_CODES_END + 0.25 * NS
+AMP_DOWN_AT = AMP_CODES_END + 0.5 * NS
 AMP_DOWN_CODE = 7
 AMP_UP_AT = AMP_DOWN_AT + 4.0 * NS
 AMP_STOP = AMP_UP_AT + 2.0 * NS
-AMP_VECTORS = "v(tp) v(tn) v(xtop.vdet) v(xtop.vrep)"
+AMP_VECTORS = "v(tp) v(tn) v(xtop.vdet) v(xtop.vrep) v(dec)"
 
 # Conversion: the core bench's circuit, its drive moved from level to level
 # over a whole number of cycles. The stand-in tank rings for about 2 ns after
@@ -106,12 +115,15 @@ def deck(title, circuit, control, env):
     return "\n".join(lines) + "\n"
 
 
-def whole_circuit(code, env, hold_clock=False):
+def whole_circuit(code, env, hold_clock=None):
+    """The chain deck's circuit, code held; from hold_clock on, the clock
+    stays high and the comparator in reset, so the detector carries no kickback."""
     text = expand((ROOT / "benches/chain.sp").read_text(), env)
     circuit = chain_steps.held_code_circuit(text, code)
-    if hold_clock:
-        # the comparator held in reset, so the detector's output carries no kickback
-        circuit, count = re.subn(r"^Bclk clk_src 0 v = .*$", "Bclk clk_src 0 v = {vdd}", circuit, flags=re.M | re.I)
+    if hold_clock is not None:
+        # held at the middle of a high half, where the clock is already at vdd
+        circuit, count = re.subn(r"^(Bclk clk_src 0 v = )(.*)$", rf"\g<1>time < {hold_clock:.6g} ? \g<2> : {{vdd}}",
+                                 circuit, flags=re.M | re.I)
         if count != 1:
             raise BenchError("the chain deck's clock source was not found")
     return circuit
@@ -138,6 +150,12 @@ def with_code_waves(circuit, waves):
 # decks
 
 
+def padded(stop, step):
+    """A run's end, half a step past the last time it needs: ngspice stepping
+    onto the exact end took a 3 fs step and stopped at ff_cold."""
+    return stop + step / 2
+
+
 def tune_run(tune):
     return f"model_tune_{chain.tune_label(tune)}"
 
@@ -159,29 +177,43 @@ def tune_sources(tune, vdd):
 def tune_deck(tunes, env, vdd):
     control = []
     for index, tune in enumerate(tunes):
-        control += chain_steps.run_lines(tune_run(tune), tune_sources(tune, vdd), "first_step", TUNE_STOP,
-                                         TANK_VECTORS, first=index == 0)
+        control += chain_steps.run_lines(tune_run(tune), tune_sources(tune, vdd), "first_step",
+                                         padded(TUNE_STOP, 1e-12), TANK_VECTORS, first=index == 0)
     return deck(f"tuning at vtune {', '.join(map(str, tunes))} V", whole_circuit(chain.TABLE_CODE, env), control, env)
 
 
-def amp_codes():
-    codes = list(range(16)) + [AMP_DOWN_CODE, 15]
-    starts = [0.0] + [AMP_ZERO + k * AMP_SEGMENT for k in range(15)]
-    return codes, starts + [AMP_DOWN_AT, AMP_UP_AT]
+def amp_run(half):
+    return f"model_amp_{half}"
+
+
+def amp_codes(half):
+    codes = list(AMP_HALVES[half])
+    starts = [0.0] + [amp_ends()[k - 1] for k in range(1, len(codes))]
+    if half == len(AMP_HALVES) - 1:
+        codes += [AMP_DOWN_CODE, 15]
+        starts += [AMP_DOWN_AT, AMP_UP_AT]
+    return codes, starts
 
 
 def amp_ends():
-    """End of each code's settled segment, codes 0 to 15."""
-    return [AMP_ZERO + k * AMP_SEGMENT for k in range(16)]
+    """End of each code's segment in its run, a rising clock edge."""
+    return [AMP_FIRST + k * AMP_SEGMENT for k in range(len(AMP_HALVES[0]))]
 
 
-def amp_deck(env, vdd):
-    codes, starts = amp_codes()
-    circuit = with_code_waves(whole_circuit(chain.TABLE_CODE, env, hold_clock=True), code_steps(codes, starts, vdd))
-    sources = chain.point_sources(AMP_BAND, AMP_TUNE, vdd)
+def amp_stop(half):
+    return AMP_STOP if half == len(AMP_HALVES) - 1 else AMP_CODES_END
+
+
+def amp_deck(half, band, tune, env, vdd):
+    last = half == len(AMP_HALVES) - 1
+    circuit = whole_circuit(chain.TABLE_CODE, env, hold_clock=AMP_CLOCK_HELD if last else None)
+    circuit = with_code_waves(circuit, code_steps(*amp_codes(half), vdd))
+    sources = chain.point_sources(band, tune, vdd)
     sources["ikick"] = [(t, AMP_KICK * i) for t, i in chain.kick()]
-    control = chain_steps.run_lines("model_amp", sources, "first_step", AMP_STOP, AMP_VECTORS, first=True)
-    return deck("amplitude against code", circuit, control, env)
+    control = chain_steps.run_lines(amp_run(half), sources, "first_step", padded(amp_stop(half), 1e-12),
+                                    AMP_VECTORS, first=True)
+    return deck(f"amplitude against code, codes {AMP_HALVES[half][0]} to {AMP_HALVES[half][-1]}", circuit, control,
+                env)
 
 
 def drive_ends():
@@ -207,7 +239,7 @@ def core_deck(env):
     lines += [f"Vdrive drive 0 pwl({chain_steps.wave_text(points)})",
               f"Bsp sp vcc v = v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)",
               f"Bsn sn vcc v = -v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)"]
-    stop = drive_ends()[-1] + 2e-12
+    stop = padded(drive_ends()[-1], 1e-12)
     control = [f"save {CORE_VECTORS}", f"tran 0.5p {stop:.9g} 0 1p", f"write model_core.raw {CORE_VECTORS}"]
     return deck("conversion of the core", "\n".join(lines), control, env)
 
@@ -215,7 +247,7 @@ def core_deck(env):
 def final_deck(prediction, env, vdd):
     code = prediction.code
     control = chain_steps.run_lines("model_final", chain.point_sources(prediction.band, prediction.vtune_v, vdd),
-                                    "table_step", FINAL_STOP, FINAL_VECTORS, first=True)
+                                    "table_step", padded(FINAL_STOP, 0.5e-12), FINAL_VECTORS, first=True)
     return deck(f"whole circuit at band {prediction.band}, code {code}", whole_circuit(code, env), control, env)
 
 
@@ -258,19 +290,29 @@ def cycle_mean(t, v, period, at):
     return chain.cycle_average(t, v, period, np.asarray(at, dtype=float))
 
 
-def read_amplitude(folder):
-    run = raw.read(folder / "model_amp.raw")
-    check_span(run, AMP_STOP, "amplitude run")
+def read_codes(run, vdd):
+    """Amplitude, output frequency, quiet overdrive and decision at each code of one run."""
     t, diff = run.time, tank(run)
     overdrive = run["v(xtop.vdet)"] - run["v(xtop.vrep)"]
-    amps, freqs, levels = [], [], []
+    found = []
     for end in amp_ends():
-        start = end - AMP_WINDOW
-        amps.append(measure.peak_amplitude(t, diff, start, end))
-        freqs.append(2 * measure.frequency(t, diff, start, end))
-        levels.append(float(np.mean(measure.window(t, overdrive, start, end)[1])))
+        window = (end - AMP_WINDOW[0], end - AMP_WINDOW[1])
+        quiet = measure.window(t, overdrive, end - AMP_QUIET[0], end - AMP_QUIET[1])[1]
+        found.append((measure.peak_amplitude(t, diff, *window), 2 * measure.frequency(t, diff, *window),
+                      float(np.mean(quiet)), chain.logic_level(run, "v(dec)", end - AMP_DECISION, vdd)))
+    return found
+
+
+def read_amplitude(folder, vdd):
+    found = []
+    for half in range(len(AMP_HALVES)):
+        run = raw.read(folder / f"{amp_run(half)}.raw")
+        check_span(run, amp_stop(half), amp_run(half))
+        found += read_codes(run, vdd)
+    amps, freqs, levels, decisions = (np.array(column) for column in zip(*found))
 
     # detector's step response, its output averaged over one tank period
+    t = run.time
     period = 2 / np.mean(freqs)
     grid = np.arange(AMP_DOWN_AT - 0.3 * NS, AMP_STOP, 1e-12)
     smooth = cycle_mean(t, run["v(xtop.vdet)"], period, grid)
@@ -281,7 +323,7 @@ def read_amplitude(folder):
         inside = (grid >= at) & (grid <= stop)
         steps.append(model.fit_step_response(grid[inside], smooth[inside], at, before, after))
     delay, tau = model.slower_step(steps)
-    return np.array(amps), np.array(freqs), np.array(levels), delay, tau
+    return amps, freqs, levels, decisions, delay, tau
 
 
 def read_conversion(folder):
@@ -311,28 +353,34 @@ def read_final(folder):
             "f_out_ghz": 2 * f_vco / 1e9}
 
 
-def main():
-    env = environment()
-    folder = Path(env["SIGNOFF_DIR"])
-    vdd = float(env["SIGNOFF_VDD"])
-    spiceinit(env)
-
-    # block runs, three at a time
-    jobs = {"model_amp": amp_deck(env, vdd)}
-    jobs.update({f"model_tune_{k}": tune_deck(group, env, vdd) for k, group in enumerate(TUNE_GROUPS)})
-    jobs["model_core"] = core_deck(env)
+def run_all(jobs, folder):
     with ThreadPoolExecutor(WORKERS) as pool:
         done = [pool.submit(simulate, name, text, folder) for name, text in jobs.items()]
         failed = [str(job.exception()) for job in done if job.exception() is not None]
     if failed:
         raise BenchError("; ".join(failed))
 
-    # the model
+
+def main():
+    env = environment()
+    folder = Path(env["SIGNOFF_DIR"])
+    vdd = float(env["SIGNOFF_VDD"])
+    spiceinit(env)
+
+    # tuning curves, then the amplitude at the band and tune they give, and the conversion
+    run_all({f"model_tune_{k}": tune_deck(group, env, vdd) for k, group in enumerate(TUNE_GROUPS)}, folder)
     curves = read_tuning(folder)
-    amps, freqs, overdrive, delay, tau = read_amplitude(folder)
-    reference = curves.amplitude(AMP_BAND, AMP_TUNE)
+    band, tune = model.code15_point(curves)
+    jobs = {amp_run(half): amp_deck(half, band, tune, env, vdd) for half in range(len(AMP_HALVES))}
+    jobs["model_core"] = core_deck(env)
+    run_all(jobs, folder)
+
+    # the model
+    amps, freqs, overdrive, decisions, delay, tau = read_amplitude(folder, vdd)
+    reference = curves.amplitude(band, tune)
     tail = model.TailAmplitude(amps, reference)
     trip = model.detector_trip(amps, overdrive)
+    mismatches = int(np.count_nonzero(decisions != (amps >= trip)))
     # the slope where the search lands, printed for the record
     hz_per_volt = model.fit_swing_shift(amps[:8], freqs[:8])
     conversion = read_conversion(folder)
@@ -358,20 +406,24 @@ def main():
         "run_f_out_ghz": run["f_out_ghz"],
         "pout_err_db": abs(prediction.pout_dbm - run["pout_dbm"]),
         "trip_v": trip,
+        "decision_mismatches": mismatches,
         "tau_ns": tau / NS,
         "delay_ns": delay / NS,
         "amp_full_v": amps[-1],
         "amp_step_min_mv": tail.smallest_step() * 1e3,
         "shift_mhz_per_mv": hz_per_volt / 1e9,
         "amp_reference_v": reference,
+        "amp_band": band,
+        "amp_vtune_v": tune,
     }
 
     record = {
         "tuning": {"vtune_v": list(TUNES), "code": chain.TABLE_CODE,
                    "bands": {str(band): list(curves.f_out[band] / 1e9) for band in range(chain.BANDS)},
                    "amp_v": {str(band): list(curves.amp[band]) for band in range(chain.BANDS)}},
-        "amplitude": {"code": list(range(model.CODES)), "amp_v": list(amps), "band": AMP_BAND, "vtune_v": AMP_TUNE,
-                      "f_out_ghz": list(freqs / 1e9), "overdrive_v": list(overdrive)},
+        "amplitude": {"code": list(range(model.CODES)), "amp_v": list(amps), "band": band, "vtune_v": tune,
+                      "f_out_ghz": list(freqs / 1e9), "overdrive_v": list(overdrive),
+                      "decision": [int(decision) for decision in decisions]},
         "trip_v": trip,
         "tau_ns": tau / NS,
         "delay_ns": delay / NS,

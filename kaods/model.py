@@ -119,6 +119,12 @@ def best_band(curves, shift=0.0, target=TARGET):
     return band
 
 
+def code15_point(curves, target=TARGET):
+    """Band and Vtune for the target on the curves alone, as the search starts."""
+    band = best_band(curves, target=target)
+    return band, curves.vtune_for(band, target)
+
+
 def swing_shift(amp, amp_ref, hz_per_volt):
     """Frequency shift from the curves' own amplitude: the varactors'
     capacitance falls with the swing, so the tank runs faster at a larger one."""
@@ -271,8 +277,7 @@ class Model:
         return search(lambda code: self.amplitude(code, band, vtune) >= self.trip_v)
 
     def predict(self, target=TARGET):
-        band = best_band(self.curves, target=target)
-        vtune = self.curves.vtune_for(band, target)
+        band, vtune = code15_point(self.curves, target)
         # the code moves the frequency and the tune moves the amplitude, so
         # the pair is settled in turn; it has settled in two rounds in every run
         for _ in range(4):
