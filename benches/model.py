@@ -26,6 +26,8 @@ from kaods import chain, measure, model, raw, spectrum  # noqa: E402
 
 NS = 1e-9
 WORKERS = 3
+# every analysis runs this far past the last time it needs, and is halted before
+HALT_PAST = 20e-12
 TANK_VECTORS = "v(tp) v(tn)"
 
 # Tuning: one run a Vtune, every band in turn at code 15, in Gray order. When
@@ -150,10 +152,19 @@ def with_code_waves(circuit, waves):
 # decks
 
 
-def padded(stop, step):
-    """A run's end, half a step past the last time it needs: ngspice stepping
-    onto the exact end took a 3 fs step and stopped at ff_cold."""
-    return stop + step / 2
+def halted(lines, stop):
+    """A run's control lines ended by a halt just past `stop` rather than at
+    the end of its analysis. Stepping onto the analysis's end, ngspice took
+    steps of a few fs or less on the saturated pair and stopped with a time
+    step too small (ff_cold tuning run at 0.4 V, tt whole-circuit run); the
+    end is now never reached."""
+    lines = list(lines)
+    tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    words = lines[tran].split()
+    words[2] = f"{stop + HALT_PAST:.9g}"
+    lines[tran] = " ".join(words)
+    lines.insert(tran, f"stop when time > {stop:.9g}")
+    return lines + ["delete all"]
 
 
 def tune_run(tune):
@@ -177,8 +188,8 @@ def tune_sources(tune, vdd):
 def tune_deck(tunes, env, vdd):
     control = []
     for index, tune in enumerate(tunes):
-        control += chain_steps.run_lines(tune_run(tune), tune_sources(tune, vdd), "first_step",
-                                         padded(TUNE_STOP, 1e-12), TANK_VECTORS, first=index == 0)
+        control += halted(chain_steps.run_lines(tune_run(tune), tune_sources(tune, vdd), "first_step", TUNE_STOP,
+                                                TANK_VECTORS, first=index == 0), TUNE_STOP)
     return deck(f"tuning at vtune {', '.join(map(str, tunes))} V", whole_circuit(chain.TABLE_CODE, env), control, env)
 
 
@@ -210,8 +221,8 @@ def amp_deck(half, band, tune, env, vdd):
     circuit = with_code_waves(circuit, code_steps(*amp_codes(half), vdd))
     sources = chain.point_sources(band, tune, vdd)
     sources["ikick"] = [(t, AMP_KICK * i) for t, i in chain.kick()]
-    control = chain_steps.run_lines(amp_run(half), sources, "first_step", padded(amp_stop(half), 1e-12),
-                                    AMP_VECTORS, first=True)
+    control = halted(chain_steps.run_lines(amp_run(half), sources, "first_step", amp_stop(half), AMP_VECTORS,
+                                           first=True), amp_stop(half))
     return deck(f"amplitude against code, codes {AMP_HALVES[half][0]} to {AMP_HALVES[half][-1]}", circuit, control,
                 env)
 
@@ -239,15 +250,16 @@ def core_deck(env):
     lines += [f"Vdrive drive 0 pwl({chain_steps.wave_text(points)})",
               f"Bsp sp vcc v = v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)",
               f"Bsn sn vcc v = -v(drive)/2*sin(6.283185307*{F_DRIVE:.6g}*time)"]
-    stop = padded(drive_ends()[-1], 1e-12)
-    control = [f"save {CORE_VECTORS}", f"tran 0.5p {stop:.9g} 0 1p", f"write model_core.raw {CORE_VECTORS}"]
+    stop = drive_ends()[-1]
+    control = halted([f"save {CORE_VECTORS}", f"tran 0.5p {stop:.9g} 0 1p", f"write model_core.raw {CORE_VECTORS}"],
+                     stop)
     return deck("conversion of the core", "\n".join(lines), control, env)
 
 
 def final_deck(prediction, env, vdd):
     code = prediction.code
-    control = chain_steps.run_lines("model_final", chain.point_sources(prediction.band, prediction.vtune_v, vdd),
-                                    "table_step", padded(FINAL_STOP, 0.5e-12), FINAL_VECTORS, first=True)
+    control = halted(chain_steps.run_lines("model_final", chain.point_sources(prediction.band, prediction.vtune_v, vdd),
+                                           "table_step", FINAL_STOP, FINAL_VECTORS, first=True), FINAL_STOP)
     return deck(f"whole circuit at band {prediction.band}, code {code}", whole_circuit(code, env), control, env)
 
 
@@ -347,7 +359,7 @@ def read_final(folder):
     start = FINAL_STOP - FINAL_WINDOW
     f_vco = measure.frequency(t, diff, start, FINAL_STOP)
     cycles = int(FINAL_WINDOW * f_vco)
-    freqs, amps = spectrum.spectrum(t, run["v(rfout)"], f_vco, cycles, points_per_cycle=64, t_stop=t[-1])
+    freqs, amps = spectrum.spectrum(t, run["v(rfout)"], f_vco, cycles, points_per_cycle=64, t_stop=FINAL_STOP)
     return {"pout_dbm": spectrum.dbm(spectrum.tone(freqs, amps, 2 * f_vco)),
             "vco_amp_v": measure.peak_amplitude(t, diff, start, FINAL_STOP),
             "f_out_ghz": 2 * f_vco / 1e9}
