@@ -113,7 +113,7 @@ def expand(text, env):
 def deck(title, circuit, control, env):
     body = [line for line in circuit.splitlines()[1:] if line.strip().lower() != ".end"]
     lines = [f"KAODS model: {title}", f".include {env['SIGNOFF_HEADER']}", f".include {env['SIGNOFF_NETLIST']}"]
-    lines += body + [".control", "set num_threads=1"] + control + [".endc", ".end"]
+    lines += body + ["Bhalt halt 0 v = time", ".control", "set num_threads=1"] + control + [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -153,17 +153,19 @@ def with_code_waves(circuit, waves):
 
 
 def halted(lines, stop):
-    """A run's control lines ended by a halt just past `stop` rather than at
-    the end of its analysis. Stepping onto the analysis's end, ngspice took
-    steps of a few fs or less on the saturated pair and stopped with a time
-    step too small (ff_cold tuning run at 0.4 V, tt whole-circuit run); the
-    end is now never reached."""
+    """A run's control lines ended by a halt once v(halt), the time, passes
+    `stop`, 20 ps before the end of its analysis. Stepping onto a breakpoint a
+    few fs away, ngspice took ever smaller steps on the saturated VCO pair and
+    stopped with a time step too small (the end of the ff_cold tuning run at
+    0.4 V, and a halt at that time); a halt on a node's value sets no breakpoint."""
     lines = list(lines)
     tran = next(k for k, line in enumerate(lines) if line.startswith("tran "))
+    save = next(k for k, line in enumerate(lines) if line.startswith("save "))
     words = lines[tran].split()
     words[2] = f"{stop + HALT_PAST:.9g}"
     lines[tran] = " ".join(words)
-    lines.insert(tran, f"stop when time > {stop:.9g}")
+    lines[save] += " v(halt)"
+    lines.insert(tran, f"stop when v(halt) > {stop:.9g}")
     return lines + ["delete all"]
 
 

@@ -84,3 +84,10 @@ def test_missing_environment_fails(monkeypatch):
     monkeypatch.delenv("SIGNOFF_NETLIST", raising=False)
     with pytest.raises(bench.BenchError, match="SIGNOFF_NETLIST"):
         bench.environment()
+
+
+def test_runs_are_halted_before_the_end_of_their_analysis():
+    lines = bench.halted(["save v(tp)", "tran $&first_step 6.8e-09 0 $&first_step", "write run.raw v(tp)"], 6.8e-9)
+    assert lines == ["save v(tp) v(halt)", "stop when v(halt) > 6.8e-09", "tran $&first_step 6.82e-09 0 $&first_step",
+                     "write run.raw v(tp)", "delete all"]
+    assert "Bhalt halt 0 v = time" in bench.core_deck(ENV)
