@@ -65,9 +65,102 @@ searched amplitude. The whole-circuit run then holds that band, Vtune and code
 for 5 ns from a 1 mV kick, and its output is read over the whole cycles of its
 last 1.5 ns.
 
-Each run is halted 20 ps before the end of its analysis. Stepping onto the end,
-ngspice took steps of a few fs on the saturated VCO pair and stopped with a
-time step too small (ff_cold in run M1, tt in a trial of run M2).
+Results
+-------
+
+Run M3 (``make model-records MODEL_RUN=M3``) gave the figures below, from the
+model fitted to schematic block runs with the extracted core, and from the
+whole-circuit run at the model's point. The chain's own figures are from its
+clean-clone run C3.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ss_hot
+     - ff_cold
+   * - Band (chain C3)
+     - 4 (4)
+     - 3 (3)
+     - 3 (3)
+     - 6 (6)
+   * - Vtune V (chain C3)
+     - 0.562 (0.577)
+     - 0.619 (0.624)
+     - 0.531 (0.537)
+     - 0.534 (0.558)
+   * - Code (chain C3)
+     - 3 (2)
+     - 7 (6)
+     - 7 (6)
+     - 1 (1)
+   * - VCO amplitude V, model / whole circuit
+     - 0.604 / 0.606
+     - 0.562 / 0.560
+     - 0.590 / 0.589
+     - 0.647 / 0.647
+   * - Output GHz, model / whole circuit
+     - 24.125 / 24.223
+     - 24.125 / 24.165
+     - 24.125 / 24.162
+     - 24.125 / 24.252
+   * - pout dBm, model / whole circuit
+     - 1.60 / 1.38
+     - 0.42 / 0.00
+     - -1.26 / -1.69
+     - 3.08 / 2.64
+   * - pout_err_db
+     - 0.22
+     - 0.41
+     - 0.43
+     - 0.44
+   * - Band margin MHz (whole curves)
+     - 706
+     - 845
+     - 629
+     - 640
+   * - Trip V (differential peak)
+     - 0.543
+     - 0.536
+     - 0.563
+     - 0.497
+   * - Detector dead time / time constant ns
+     - 0.49 / 1.17
+     - 0.60 / 1.10
+     - 0.60 / 1.24
+     - 0.42 / 1.03
+   * - Smallest amplitude step mV
+     - 25.0
+     - 20.7
+     - 21.9
+     - 21.9
+
+The model's power is within 0.44 dB of the whole circuit's at every corner,
+and it picks the chain's band at every corner. Its code is one above the
+chain's at tt, ss_cold and ss_hot. Our amplitude runs step up from below and
+read each decision after two clock cycles, and there every code that the
+comparator passed lies above the trip (no code decided otherwise). The chain's
+search reaches its codes from both sides after seven cycles, at a slightly
+different Vtune, and clears one code lower. At ff_cold every code clears, so
+the trip there is the line through the three lowest codes extended 0.11 V
+below code 0.
+
+The output frequency is where the model is weakest. The whole-circuit run is
+5 ns long, and the tank is still drifting down then (the chain's
+settle_shift_mhz is about -30 MHz over tens of ns), so it reads 40 to 130 MHz
+above the model. The code's shift also comes from two separate runs, codes 0
+to 7 and 8 to 15, whose tanks have run for different times.
+
+Each corner took 317 to 429 s of wall time and 670 to 938 s of CPU time
+(ss_cold to ff_cold) with three ngspice at once.
+
+Each run is halted 20 ps before the end of its analysis, by a condition on a
+node that carries the time. Stepping onto a breakpoint a few fs away (the end
+of the analysis, or a halt on ``time`` itself), ngspice took ever smaller
+steps on the saturated VCO pair and stopped with a time step too small (runs
+M1 and M2 at ff_cold, and a trial at tt).
 
 Records
 -------
