@@ -1,5 +1,6 @@
 import json
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -218,3 +219,12 @@ def test_garbled_record_fails(tmp_path, changes):
 def test_missing_record_fails(tmp_path):
     with pytest.raises(model_records.RecordError, match="no record"):
         model_records.search_table("M9", tmp_path)
+
+
+def test_committed_search_table_reads():
+    table = json.loads((Path(__file__).parent / "cases" / "search_params.json").read_text())
+    assert list(table)[:3] == ["generator", "run", "source"]
+    for corner in model_records.CORNERS:
+        found = table["corners"][corner]
+        entry = model_records.corner_table(dict(found, corner=corner, amplitude={"amp_v": found["amp_v"]}))
+        assert np.all(np.diff(entry["amp_v"]) > 0)
