@@ -125,12 +125,6 @@ def code15_point(curves, target=TARGET):
     return band, curves.vtune_for(band, target)
 
 
-def swing_shift(amp, amp_ref, hz_per_volt):
-    """Frequency shift from the curves' own amplitude: the varactors'
-    capacitance falls with the swing, so the tank runs faster at a larger one."""
-    return hz_per_volt * (amp - amp_ref)
-
-
 def fit_swing_shift(amps, freqs):
     """Slope of output frequency against tank amplitude, Hz/V, by least squares."""
     amps, freqs = np.asarray(amps, dtype=float), np.asarray(freqs, dtype=float)

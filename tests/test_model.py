@@ -72,7 +72,7 @@ def test_swing_shift_slope_and_sign():
     freqs = [24.0e9, 24.05e9, 24.1e9]
     slope = model.fit_swing_shift(amps, freqs)
     assert slope / 1e9 == pytest.approx(0.5)
-    assert model.swing_shift(0.5, 0.7, slope) / 1e6 == pytest.approx(-100)
+    assert model.fit_swing_shift(amps, freqs[::-1]) / 1e9 == pytest.approx(-0.5)
 
 
 def test_tail_amplitude_scales_with_the_code_15_amplitude():
