@@ -150,8 +150,9 @@ OPEN while every miss is on that list.
 
 Tools: ngspice 45 with XSPICE and its Icarus co-simulation (`ivlng`), Icarus
 Verilog, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit at
-`$PDK_ROOT/ihp-sg13g2`, `signoff`, and Python 3 with the packages in
-`requirements.txt` (NumPy, spicelib, pytest, matplotlib).
+`$PDK_ROOT/ihp-sg13g2`, `signoff`, yosys with read_slang, the stock
+OpenROAD flow at `$FLOW_HOME` with OpenROAD and OpenSTA, and Python 3 with the
+packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 
 | Command | What it does |
 |---|---|
@@ -164,6 +165,11 @@ Verilog, KLayout's Python module (in `$PYTHON_EXE`), the IHP SG13G2 kit at
 | `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
 | `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
+| `make model-records MODEL_RUN=Mx` | the model bench at every corner, one at a time, and its records in doc/model/ |
+| `make search-table MODEL_RUN=Mx` | tests/cases/search_params.json for the search's cocotb bench, from the records |
+| `make flow` | the search logic through the kit's stock OpenROAD flow, with its routing violations and slack at the slow and fast Liberty corners |
+| `make phase-noise` | the phase-noise estimate (Leeson, from the tank's small-signal Q and .noise) at every corner, at the operating point in doc/model |
+| `make plots` | the datasheet's plots in doc/: tuning, output power and amplitude from the model's records, and the output spectrum from the core bench and the chain at typical |
 
 CI runs `.ci/run`, which installs what it uses, builds, runs `make test`,
 prints `signoff/pending` and the run's CPU and wall time.
@@ -194,9 +200,11 @@ plane.
 Benches are plain ngspice decks in `benches/` with Python post scripts, and
 the measurements they use (spectra over whole cycles and through a flat-top
 window, zero crossings, start-up, worst-case picks, raw files, the chain's
-timeline) are in the `kaods` package. `doc/` holds the design review, the
-porting note from the 240 GHz reference chain, the crossings and the design
-failures met so far.
+timeline) are in the `kaods` package, with the behavioural model
+(`kaods/model.py`) and the Leeson estimate of phase noise. `doc/` holds the
+datasheet, the model's description and records (doc/model.rst, doc/model/),
+the design review, the porting note from the 240 GHz reference chain, the
+crossings and the design failures met so far.
 
 ## Runs
 
@@ -217,3 +225,12 @@ run simulates the drawn core it says so; every other block is a schematic.
 | X1 | `make crossings` | ee99200; cmp again at 1c67e34, tail_step at 16ada8e, vco at 8936658 | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
 | E1 | `make emitter-return` | 1c67e34 | pout at ss_hot on the extracted core, -2.719 dBm, and with the doubler's emitter return from the drawing (4.78 ohm and 1.88 pH a unit stack, 0.093 ohm and 22.3 pH of plane), -3.217 dBm |
 | C3 | `.ci/run` on a clean clone, HOME empty | 85b900b | the tables above; 2328 s wall in all; the models configuration 2319 s wall and 13798 s CPU beside the analog one at 133 s and 284 s; the chain 1474 to 1941 s a corner (ss_cold to ff_cold), above the 30-minute aim |
+| M1 | `make model-records MODEL_RUN=M1` | 679bb73 | the model at tt, ss_cold and ss_hot (pout_err 0.23 to 0.39 dB); ff_cold stopped on a time step too small at the end of a tuning run |
+| M2 | `make model-records MODEL_RUN=M2` | 31c00ca | tt, ss_cold and ss_hot again with the clocked amplitude runs; ff_cold stopped at the halt's breakpoint |
+| M3 | `make model-records MODEL_RUN=M3`, then `make search-table MODEL_RUN=M3` | 48f6fb3 | doc/model/*.json, tests/cases/search_params.json and doc/model.rst's table; pout_err 0.22, 0.41, 0.43 and 0.44 dB at tt, ss_cold, ss_hot and ff_cold; 670 to 938 s of CPU a corner with three ngspice at once |
+| D1 | `signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1` | d1cd233 (circuits as at 85b900b) | the core bench's output spectrum at tt, extracted core; every figure equal to C3's, h6_rej_db 22.67 dB |
+| D2 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 --out build/sim/D2 -j 1` | ab78fdc (circuits as at 85b900b) | the whole circuit after the search at tt, extracted core; every figure equal to C3's; the datasheet's output spectrum (72 GHz at -25.0 dBm); band edges 25.2931 and 23.3958 GHz at the searched code |
+| D3 | `signoff sim signoff/kaods.toml core --corner ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/D3 -j 1` | 63b9603 | h6_rej_db 21.72, 25.80 and 24.17 dB; every other figure equal to C3's |
+| D4 | `python3 -m kaods.plots doc/model build/sim/D2/spec/chain/tt/chain_search.raw D2 build/sim/D1/spec/core/tt/core.raw D1` | d760afe | the PNGs in doc/ |
+| P3 | `make phase-noise` (out build/sim/P3), on the records of run M3 | 8518824 | phase noise at 24 GHz, an estimate: -92.9 to -94.8 dBc/Hz at 1 MHz, loaded Q 9.6 to 10.2, F 9.3 to 12.2, poly resistors 0.8 to 1.6% of the noise |
+| B2 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 --at band_step=1.25e-13 -j 1`, the run of `make band-step` | 7a69fcf (circuits as at 85b900b) | band edges at the searched code 25.2892 and 23.3929 GHz at half the step, against D2's 25.2931 and 23.3958: moves of 3.9 and 2.9 MHz; every other figure equal to C3's |
