@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings flow
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -73,3 +73,7 @@ band-step: build
 # every block bench at the crossings of supply, temperature and passives, outside CI
 crossings: build
 	$(PYTHON) -m kaods.crossings
+
+# the search logic through the kit's stock OpenROAD flow, with its violations and slack at both library corners
+flow:
+	signoff sim $(CONFIG) flow --samples 0 --out build/sim/flow -j 1

@@ -1,10 +1,9 @@
 // Tail-current search for the KAODS VCO.
-// On a rising en the module binary-searches the lowest tail code whose VCO amplitude
-// clears the detector threshold, over 17 outcomes (codes 0 to 15, or none) in at most
-// five decisions. Each decision drives the trial code, lets the tank and the detector
-// settle for SETTLE cycles, then samples the comparator (dec). The kept code is that
-// lowest clearing code plus one, saturated at 15, and a search where nothing clears
-// leaves code 15 with fail set.
+// On a rising en the module binary-searches the lowest tail code whose VCO amplitude clears
+// the detector threshold, over 17 outcomes (codes 0 to 15, or none), sampling the comparator
+// after each trial code has settled for SETTLE cycles. It keeps that code plus one, saturated
+// at 15, or code 15 with fail set when nothing clears. Both possible next trials are worked out
+// during the settle count, so the decision itself is only a select.
 
 `timescale 1ns / 1ps
 
@@ -22,36 +21,42 @@ module kaods_search #(
 
     localparam int COUNT_BITS = $clog2(SETTLE + 1);
 
+    // the look-ahead below needs one cycle between a new trial and its decision
+    if (SETTLE < 1) begin : settle_check
+        $error("kaods_search needs SETTLE of 1 or more");
+    end
+
     // en is asynchronous to the search, so it passes one flop before the edge detect
     logic en_sync;
     logic en_last;
     logic busy;
     logic [COUNT_BITS-1:0] count;
 
-    // candidate range for the lowest clearing code, 16 meaning none clears
+    // candidate range for the lowest clearing code, 16 meaning none clears;
+    // code holds the trial, the middle of the range, while busy
     logic [4:0] low;
     logic [4:0] high;
-    logic [5:0] middle_sum;
-    logic [4:0] middle;
-    logic [4:0] low_next;
-    logic [4:0] high_next;
-    logic [5:0] next_sum;
-    logic [4:0] next_middle;
 
-    assign middle_sum = low + high;
-    assign middle     = 5'(middle_sum >> 1);
+    // look-ahead, one register stage from the range
+    logic [4:0] width;
+    logic [4:0] above;
+    logic [4:0] below_sum;
+    logic [6:0] above_sum;
+    logic [3:0] kept_if_clear;
+    logic [3:0] kept_if_not;
+    logic       decide;
 
-    // range after the decision now being sampled
-    always_comb begin
-        low_next  = low;
-        high_next = high;
-        if (dec)
-            high_next = middle;
-        else
-            low_next = middle + 5'd1;
-        next_sum    = low_next + high_next;
-        next_middle = 5'(next_sum >> 1);
+    always_ff @(posedge clk) begin
+        width         <= high - low;
+        above         <= {1'b0, code} + 5'd1;
+        below_sum     <= low + 5'(code);
+        // twice (code + high + 1), so the carry-in rides on a single adder
+        above_sum     <= {1'b0, code, 1'b1} + {1'b0, high, 1'b1};
+        kept_if_clear <= (code == 4'd15) ? 4'd15 : code + 4'd1;
+        kept_if_not   <= (high >= 5'd15) ? 4'd15 : 4'(high + 5'd1);
     end
+
+    assign decide = (count == COUNT_BITS'(SETTLE));
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -81,19 +86,31 @@ module kaods_search #(
                 count <= '0;
                 code  <= 4'd8;
             end else if (busy) begin
-                if (count != COUNT_BITS'(SETTLE)) begin
+                if (!decide) begin
                     count <= count + 1'b1;
                 end else begin
-                    low   <= low_next;
-                    high  <= high_next;
                     count <= '0;
-                    if (low_next == high_next) begin
-                        busy <= 1'b0;
-                        done <= 1'b1;
-                        fail <= (low_next == 5'd16);
-                        code <= (low_next >= 5'd15) ? 4'd15 : 4'(low_next + 5'd1);
+                    if (dec) begin
+                        // the trial clears: the range ends at it
+                        high <= {1'b0, code};
+                        if (width == 5'd1) begin
+                            busy <= 1'b0;
+                            done <= 1'b1;
+                            code <= kept_if_clear;
+                        end else begin
+                            code <= below_sum[4:1];
+                        end
                     end else begin
-                        code <= next_middle[3:0];
+                        // the trial does not clear: the range starts above it
+                        low <= above;
+                        if (width == 5'd1 || width == 5'd2) begin
+                            busy <= 1'b0;
+                            done <= 1'b1;
+                            fail <= high[4];
+                            code <= kept_if_not;
+                        end else begin
+                            code <= above_sum[5:2];
+                        end
                     end
                 end
             end

@@ -42,12 +42,14 @@ def test_done_within_42_cycles(bench_log):
     assert 30.0 < found["search_ns"] <= 42.0
 
 
-def broken_bench_figures(tmp_path, old, new):
+def broken_bench_figures(tmp_path, *edits):
     # a copy of the logic with one deliberate slip, run under the same bench
     text = RTL.read_text()
-    assert old in text
+    for old, new in edits:
+        assert text.count(old) == 1, old
+        text = text.replace(old, new)
     broken = tmp_path / "kaods_search.sv"
-    broken.write_text(text.replace(old, new))
+    broken.write_text(text)
     image = tmp_path / "broken.vvp"
     subprocess.run(["iverilog", "-g2012", "-o", str(image), str(broken), str(BENCH)],
                    check=True, capture_output=True, text=True)
@@ -57,10 +59,11 @@ def broken_bench_figures(tmp_path, old, new):
 
 def test_bench_catches_missing_margin_code(tmp_path):
     # a search that keeps the lowest clearing code, without the extra code, must fail
-    found = broken_bench_figures(tmp_path, "4'(low_next + 5'd1)", "4'(low_next)")
+    found = broken_bench_figures(tmp_path, ("4'd15 : code + 4'd1;", "4'd15 : code;"),
+                                 ("4'(high + 5'd1)", "4'(high)"))
     assert found["failures"] > 0
 
 
 def test_bench_catches_unreset_code(tmp_path):
-    found = broken_bench_figures(tmp_path, "            code    <= 4'd15;\n", "")
+    found = broken_bench_figures(tmp_path, ("            code    <= 4'd15;\n", ""))
     assert found["unknown_outputs"] > 0
