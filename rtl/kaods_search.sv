@@ -1,9 +1,10 @@
 // Tail-current search for the KAODS VCO.
-// On a rising en the module binary-searches the lowest tail code whose VCO amplitude clears
-// the detector threshold, over 17 outcomes (codes 0 to 15, or none), sampling the comparator
-// after each trial code has settled for SETTLE cycles. It keeps that code plus one, saturated
-// at 15, or code 15 with fail set when nothing clears. Both possible next trials are worked out
-// during the settle count, so the decision itself is only a select.
+// On a rising en the module searches for the lowest tail code whose VCO amplitude clears the
+// detector threshold, over 17 outcomes (codes 0 to 15, or none), sampling the comparator after
+// each trial has settled for SETTLE cycles, and keeps that code plus one (code 15 with fail set
+// when nothing clears). The trial walks a successive-approximation register with a one-hot bit
+// pointer, and the next code for either decision is registered during the settle count, so the
+// decision itself is only a select.
 
 `timescale 1ns / 1ps
 
@@ -19,101 +20,125 @@ module kaods_search #(
     output logic       fail
 );
 
-    localparam int COUNT_BITS = $clog2(SETTLE + 1);
-
-    // the look-ahead below needs one cycle between a new trial and its decision
-    if (SETTLE < 1) begin : settle_check
-        $error("kaods_search needs SETTLE of 1 or more");
+    // the look-ahead below needs three cycles between a new trial and its decision
+    if (SETTLE < 3) begin : settle_check
+        $error("kaods_search needs SETTLE of 3 or more");
     end
 
     // en is asynchronous to the search, so it passes one flop before the edge detect
     logic en_sync;
     logic en_last;
     logic busy;
-    logic [COUNT_BITS-1:0] count;
 
-    // candidate range for the lowest clearing code, 16 meaning none clears;
-    // code holds the trial, the middle of the range, while busy
-    logic [4:0] low;
-    logic [4:0] high;
+    // settle count, one-hot; decide is set for the cycle that samples dec
+    logic [SETTLE:0] phase;
+    logic            decide;
 
-    // look-ahead, one register stage from the range
-    logic [4:0] width;
-    logic [4:0] above;
-    logic [4:0] below_sum;
-    logic [6:0] above_sum;
-    logic [3:0] kept_if_clear;
-    logic [3:0] kept_if_not;
-    logic       decide;
+    // trial code and its bit pointer; last_zero marks the extra trial of code 0 after code 1 clears
+    logic [3:0] pointer;
+    logic       last_zero;
+
+    // look-ahead in three register stages: a copy of the trial, its sums and flags, then the
+    // next code for either decision
+    logic [3:0] trial;
+    logic [3:0] trial_pointer;
+    logic       trial_zero;
+
+    logic [4:0] code_plus_one;
+    logic [3:0] code_plus_two;
+    logic       two_saturates;
+    logic [3:0] code_below;
+    logic [3:0] code_above;
+    logic       leaf;
+    logic       leaf_if_clear;
+    logic       at_one;
+    logic       at_top;
+
+    logic [3:0] code_if_clear;
+    logic [3:0] code_if_not;
 
     always_ff @(posedge clk) begin
-        width         <= high - low;
-        above         <= {1'b0, code} + 5'd1;
-        below_sum     <= low + 5'(code);
-        // twice (code + high + 1), so the carry-in rides on a single adder
-        above_sum     <= {1'b0, code, 1'b1} + {1'b0, high, 1'b1};
-        kept_if_clear <= (code == 4'd15) ? 4'd15 : code + 4'd1;
-        kept_if_not   <= (high >= 5'd15) ? 4'd15 : 4'(high + 5'd1);
+        // the copies keep the look-ahead's load off the code outputs
+        trial         <= code;
+        trial_pointer <= pointer;
+        trial_zero    <= last_zero;
+
+        code_plus_one <= 5'(trial) + 5'd1;
+        code_plus_two <= trial + 4'd2;
+        two_saturates <= trial >= 4'd13;
+        code_below    <= (trial & ~trial_pointer) | (trial_pointer >> 1);
+        code_above    <= trial | (trial_pointer >> 1);
+        leaf          <= trial_pointer[0] | trial_zero;
+        leaf_if_clear <= trial_zero | (trial_pointer[0] & (trial != 4'd1));
+        at_one        <= trial_pointer[0] & (trial == 4'd1);
+        at_top        <= trial_pointer[0] & (trial == 4'd15);
+
+        code_if_clear <= leaf_if_clear ? code_plus_one[3:0] | {4{code_plus_one[4]}} : code_below;
+        code_if_not   <= leaf ? code_plus_two | {4{two_saturates}} : code_above;
     end
 
-    assign decide = (count == COUNT_BITS'(SETTLE));
+    // next state for either decision; dec comes late in the cycle, so it only selects
+    logic [3:0] code_clear, code_not, pointer_next;
+    logic       busy_clear, busy_not, done_clear, done_not, fail_clear, fail_not;
+    logic       zero_clear, zero_not;
+
+    always_comb begin
+        {code_clear, busy_clear, done_clear, fail_clear, zero_clear} = {code, busy, done, fail, last_zero};
+        {code_not, busy_not, done_not, fail_not, zero_not}           = {code, busy, done, fail, last_zero};
+        pointer_next = pointer;
+
+        if (!en_sync) begin
+            {busy_clear, done_clear, busy_not, done_not} = '0;
+        end else if (!en_last) begin
+            // start: first trial at 8, the middle of 0..16
+            {code_clear, code_not} = {4'd8, 4'd8};
+            {busy_clear, busy_not} = 2'b11;
+            {done_clear, done_not, fail_clear, fail_not, zero_clear, zero_not} = '0;
+            pointer_next = 4'b1000;
+        end else if (decide) begin
+            pointer_next = pointer >> 1;
+
+            // the trial clears: search below it
+            code_clear = code_if_clear;
+            busy_clear = !leaf_if_clear;
+            done_clear = leaf_if_clear;
+            zero_clear = at_one;
+
+            // the trial does not clear: search above it
+            code_not = code_if_not;
+            busy_not = !leaf;
+            done_not = leaf;
+            fail_not = at_top;
+            zero_not = 1'b0;
+        end
+    end
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            en_sync <= 1'b0;
-            en_last <= 1'b0;
-            busy    <= 1'b0;
-            count   <= '0;
-            low     <= 5'd0;
-            high    <= 5'd16;
-            code    <= 4'd15;
-            done    <= 1'b0;
-            fail    <= 1'b0;
+            en_sync   <= 1'b0;
+            en_last   <= 1'b0;
+            busy      <= 1'b0;
+            phase     <= '0;
+            decide    <= 1'b0;
+            pointer   <= 4'd0;
+            last_zero <= 1'b0;
+            code      <= 4'd15;
+            done      <= 1'b0;
+            fail      <= 1'b0;
         end else begin
             en_sync <= en;
             en_last <= en_sync;
 
-            if (!en_sync) begin
-                busy <= 1'b0;
-                done <= 1'b0;
-            end else if (!en_last) begin
-                // start: first trial at the middle of 0..16
-                busy  <= 1'b1;
-                done  <= 1'b0;
-                fail  <= 1'b0;
-                low   <= 5'd0;
-                high  <= 5'd16;
-                count <= '0;
-                code  <= 4'd8;
-            end else if (busy) begin
-                if (!decide) begin
-                    count <= count + 1'b1;
-                end else begin
-                    count <= '0;
-                    if (dec) begin
-                        // the trial clears: the range ends at it
-                        high <= {1'b0, code};
-                        if (width == 5'd1) begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            code <= kept_if_clear;
-                        end else begin
-                            code <= below_sum[4:1];
-                        end
-                    end else begin
-                        // the trial does not clear: the range starts above it
-                        low <= above;
-                        if (width == 5'd1 || width == 5'd2) begin
-                            busy <= 1'b0;
-                            done <= 1'b1;
-                            fail <= high[4];
-                            code <= kept_if_not;
-                        end else begin
-                            code <= above_sum[5:2];
-                        end
-                    end
-                end
-            end
+            // the count runs freely and only matters while busy
+            phase  <= (en_sync && !en_last) ? (SETTLE + 1)'(1) : {phase[SETTLE-1:0], phase[SETTLE]};
+            decide <= en_sync && busy && phase[SETTLE-1];
+
+            pointer   <= pointer_next;
+            code      <= dec ? code_clear : code_not;
+            busy      <= dec ? busy_clear : busy_not;
+            done      <= dec ? done_clear : done_not;
+            fail      <= dec ? fail_clear : fail_not;
+            last_zero <= dec ? zero_clear : zero_not;
         end
     end
 

@@ -59,11 +59,40 @@ def broken_bench_figures(tmp_path, *edits):
 
 def test_bench_catches_missing_margin_code(tmp_path):
     # a search that keeps the lowest clearing code, without the extra code, must fail
-    found = broken_bench_figures(tmp_path, ("4'd15 : code + 4'd1;", "4'd15 : code;"),
-                                 ("4'(high + 5'd1)", "4'(high)"))
+    found = broken_bench_figures(tmp_path,
+                                 ("code_plus_one[3:0] | {4{code_plus_one[4]}}", "trial | {4{code_plus_one[4]}}"),
+                                 ("code_plus_two | {4{two_saturates}}", "code_plus_one[3:0] | {4{two_saturates}}"))
     assert found["failures"] > 0
 
 
 def test_bench_catches_unreset_code(tmp_path):
-    found = broken_bench_figures(tmp_path, ("            code    <= 4'd15;\n", ""))
+    found = broken_bench_figures(tmp_path, ("            code      <= 4'd15;\n", ""))
     assert found["unknown_outputs"] > 0
+
+
+REFERENCE = ROOT / "tests" / "cases" / "search_reference.sv"
+EQUIVALENCE = ROOT / "tests" / "cases" / "search_equivalence_tb.sv"
+
+
+def equivalence_figures(tmp_path, rtl, settle):
+    image = tmp_path / f"equivalence_{settle}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-P", f"search_equivalence_tb.SETTLE={settle}", "-o", str(image),
+                    str(rtl), str(REFERENCE), str(EQUIVALENCE)], check=True, capture_output=True, text=True)
+    run = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=120)
+    return figures(run.stdout)
+
+
+@pytest.mark.parametrize("settle", [7, 3])
+def test_same_outputs_as_the_reference_every_cycle(tmp_path, settle):
+    found = equivalence_figures(tmp_path, RTL, settle)
+    assert found["cycles"] > 80000 and found["done_cycles"] > 5000
+    assert found["mismatches"] == 0
+
+
+def test_equivalence_bench_catches_a_late_fail_flag(tmp_path):
+    # fail set by every last trial that does not clear, not only by code 15
+    broken = tmp_path / "kaods_search.sv"
+    text = RTL.read_text()
+    assert text.count("fail_not = at_top;") == 1
+    broken.write_text(text.replace("fail_not = at_top;", "fail_not = leaf;"))
+    assert equivalence_figures(tmp_path, broken, 7)["mismatches"] > 0
