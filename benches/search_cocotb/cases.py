@@ -11,7 +11,8 @@ CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold")
 
 def load_params(path):
     """The generated table of amplitudes and detector figures, checked for shape and sense."""
-    table = json.loads(open(path).read())
+    with open(path) as source:
+        table = json.load(source)
     corners = table.get("corners")
     if not isinstance(corners, dict) or set(corners) != set(CORNERS):
         raise ValueError(f"{path}: corners must be exactly {', '.join(CORNERS)}")
