@@ -13,7 +13,7 @@ def load_params(path):
     """The generated table of amplitudes and detector figures, checked for shape and sense."""
     with open(path) as source:
         table = json.load(source)
-    corners = table.get("corners")
+    corners = table.get("corners") if isinstance(table, dict) else None
     if not isinstance(corners, dict) or set(corners) != set(CORNERS):
         raise ValueError(f"{path}: corners must be exactly {', '.join(CORNERS)}")
     for name, corner in corners.items():
