@@ -16,8 +16,14 @@ set_false_path -from [get_ports en]
 # the bench releases reset at a falling edge
 set_input_delay 0.0 -clock clk -clock_fall [get_ports rst_n]
 
-set_output_delay [expr {0.2 * $period}] -clock clk [get_ports {code[*] done fail}]
 set_load 0.01 [get_ports {code[*] done fail}]
+
+# outputs count from the clock at the registers, whose tree the tail's buffers and the
+# controller share; the comparator above takes clk at the pin, ahead of the tree
+source /opt/signoff/sdc.tcl
+set outside [at_mean_arrival clk]
+set_output_delay {*}$outside -max [expr {0.2 * $period}] [get_ports {code[*] done fail}]
+set_output_delay {*}$outside -min 0.0 [get_ports {code[*] done fail}]
 set_driving_cell -lib_cell sg13g2_buf_1 [get_ports {dec rst_n en}]
 
 set_timing_derate -late 1.05

@@ -4,7 +4,9 @@
 // each trial has settled for SETTLE cycles, and keeps that code plus one (code 15 with fail set
 // when nothing clears). The trial walks a successive-approximation register with a one-hot bit
 // pointer, and the next code for either decision is registered during the settle count, so the
-// decision itself is only a select.
+// decision itself is only a select. The comparator's result is registered on every edge before it
+// selects, because it arrives late in the cycle, so each decision uses the comparator's result of
+// the cycle before.
 
 `timescale 1ns / 1ps
 
@@ -30,7 +32,10 @@ module kaods_search #(
     logic en_last;
     logic busy;
 
-    // settle count, one-hot; decide is set for the cycle that samples dec
+    // comparator result, one cycle old; the comparator resolves after the falling edge
+    logic dec_q;
+
+    // settle count, one-hot; decide is set for the cycle that acts on the comparator
     logic [SETTLE:0] phase;
     logic            decide;
 
@@ -77,7 +82,7 @@ module kaods_search #(
         code_if_not   <= leaf ? code_plus_two | {4{two_saturates}} : code_above;
     end
 
-    // next state for either decision; dec comes late in the cycle, so it only selects
+    // next state for either decision; the registered result only selects
     logic [3:0] code_clear, code_not, pointer_next;
     logic       busy_clear, busy_not, done_clear, done_not, fail_clear, fail_not;
     logic       zero_clear, zero_not;
@@ -117,6 +122,7 @@ module kaods_search #(
         if (!rst_n) begin
             en_sync   <= 1'b0;
             en_last   <= 1'b0;
+            dec_q     <= 1'b0;
             busy      <= 1'b0;
             phase     <= '0;
             decide    <= 1'b0;
@@ -128,17 +134,18 @@ module kaods_search #(
         end else begin
             en_sync <= en;
             en_last <= en_sync;
+            dec_q   <= dec;
 
             // the count runs freely and only matters while busy
             phase  <= (en_sync && !en_last) ? (SETTLE + 1)'(1) : {phase[SETTLE-1:0], phase[SETTLE]};
             decide <= en_sync && busy && phase[SETTLE-1];
 
             pointer   <= pointer_next;
-            code      <= dec ? code_clear : code_not;
-            busy      <= dec ? busy_clear : busy_not;
-            done      <= dec ? done_clear : done_not;
-            fail      <= dec ? fail_clear : fail_not;
-            last_zero <= dec ? zero_clear : zero_not;
+            code      <= dec_q ? code_clear : code_not;
+            busy      <= dec_q ? busy_clear : busy_not;
+            done      <= dec_q ? done_clear : done_not;
+            fail      <= dec_q ? fail_clear : fail_not;
+            last_zero <= dec_q ? zero_clear : zero_not;
         end
     end
 

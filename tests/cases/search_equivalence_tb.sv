@@ -1,4 +1,6 @@
 // Cycle-by-cycle comparison of kaods_search with its reference under random en, dec and reset.
+// The reference samples the comparator directly, so it gets dec one cycle late, as kaods_search
+// registers it.
 
 `timescale 1ns / 1ps
 
@@ -12,6 +14,7 @@ module search_equivalence_tb;
     logic rst_n = 1'b0;
     logic en = 1'b0;
     logic dec = 1'b0;
+    logic dec_late;
     logic [3:0] code, code_reference;
     logic done, done_reference, fail, fail_reference;
 
@@ -24,11 +27,15 @@ module search_equivalence_tb;
         .clk(clk), .rst_n(rst_n), .en(en), .dec(dec), .code(code), .done(done), .fail(fail)
     );
     kaods_search_reference #(.SETTLE(SETTLE)) reference (
-        .clk(clk), .rst_n(rst_n), .en(en), .dec(dec),
+        .clk(clk), .rst_n(rst_n), .en(en), .dec(dec_late),
         .code(code_reference), .done(done_reference), .fail(fail_reference)
     );
 
     always #0.5 clk = ~clk;
+
+    always @(posedge clk or negedge rst_n)
+        if (!rst_n) dec_late <= 1'b0;
+        else dec_late <= dec;
 
     // plant with a random lowest clearing code, and now and then a random decision
     always @(negedge clk)
