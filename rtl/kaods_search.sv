@@ -1,12 +1,9 @@
 // Tail-current search for the KAODS VCO.
-// On a rising en the module searches for the lowest tail code whose VCO amplitude clears the
-// detector threshold, over 17 outcomes (codes 0 to 15, or none), sampling the comparator after
-// each trial has settled for SETTLE cycles, and keeps that code plus one (code 15 with fail set
-// when nothing clears). The trial walks a successive-approximation register with a one-hot bit
-// pointer, and the next code for either decision is registered during the settle count, so the
-// decision itself is only a select. The comparator's result is registered on every edge before it
-// selects, because it arrives late in the cycle, so each decision uses the comparator's result of
-// the cycle before.
+// On a rising en the module binary-searches the 17 outcomes (codes 0 to 15, or none) for the lowest tail
+// code whose VCO amplitude clears the detector, sampling the comparator after each trial has settled for
+// SETTLE cycles, and keeps that code plus one (code 15 with fail set when nothing clears). A three-stage
+// look-ahead registers both possible next values of every output before each decision, so the registered
+// comparator result and en_sync only select between registers.
 
 `timescale 1ns / 1ps
 
@@ -22,7 +19,7 @@ module kaods_search #(
     output logic       fail
 );
 
-    // the look-ahead below needs three cycles between a new trial and its decision
+    // the look-ahead needs three cycles between a new trial and its decision
     if (SETTLE < 3) begin : settle_check
         $error("kaods_search needs SETTLE of 3 or more");
     end
@@ -30,102 +27,92 @@ module kaods_search #(
     // en is asynchronous to the search, so it passes one flop before the edge detect
     logic en_sync;
     logic en_last;
-    logic busy;
 
-    // comparator result, one cycle old; the comparator resolves after the falling edge
-    logic dec_q;
+    // Comparator result, one cycle old, since the comparator resolves after the falling edge. Three
+    // copies split the load. They differ in polarity or reset value, so synthesis keeps them apart.
+    // Before a start (en_sync low) dec_q is forced high and dec_n low, so that the start takes
+    // next_if_clear and clears fail.
+    logic [1:0] dec_q;
+    logic       dec_n;
 
-    // settle count, one-hot; decide is set for the cycle that acts on the comparator
+    // settle count, one-hot; due precedes decide by a cycle, act marks a start or a decision
     logic [SETTLE:0] phase;
+    logic            due;
     logic            decide;
+    logic            act;
 
-    // trial code and its bit pointer; last_zero marks the extra trial of code 0 after code 1 clears
+    // trial bit pointer; last_zero marks the extra trial of code 0 after code 1 clears
     logic [3:0] pointer;
     logic       last_zero;
 
-    // look-ahead in three register stages: a copy of the trial, its sums and flags, then the
-    // next code for either decision
-    logic [3:0] trial;
-    logic [3:0] trial_pointer;
-    logic       trial_zero;
-
-    logic [4:0] code_plus_one;
-    logic [3:0] code_plus_two;
-    logic       two_saturates;
+    // look-ahead stage 1: neighbours of the trial, the parts of its increment and its flags
     logic [3:0] code_below;
     logic [3:0] code_above;
+    logic       top_bit;
+    logic       carry;
+    logic       flip;
+    logic       saturated;
+    logic       low_bit;
+    logic       low_bit_clear;
+    logic       extra_trial;
     logic       leaf;
-    logic       leaf_if_clear;
     logic       at_one;
     logic       at_top;
 
+    // stage 2: next code for either decision
     logic [3:0] code_if_clear;
     logic [3:0] code_if_not;
+    logic       leaf_if_clear;
+
+    // stage 3: next code for either decision, the clearing one replaced by the first trial before a start
+    logic [3:0] next_if_clear;
+    logic [3:0] next_if_not;
+
+    // At the last pointer bit the trial is odd, so code + 1 and code + 2 differ from code[3:1] + 1
+    // only in bit 0, and code 1 and code 15 are told apart by code[3:1] alone. The extra trial
+    // (code 0) gives 1 or 2. Code 1 that clears gives 0, as code_below does.
+    logic [3:0] code_plus_one;
+    logic [3:0] code_plus_two;
+    assign code_plus_one = {top_bit | carry, flip | saturated, low_bit_clear | saturated, saturated | extra_trial};
+    assign code_plus_two = {top_bit | carry, flip | saturated, low_bit | saturated, !extra_trial};
 
     always_ff @(posedge clk) begin
-        // the copies keep the look-ahead's load off the code outputs
-        trial         <= code;
-        trial_pointer <= pointer;
-        trial_zero    <= last_zero;
+        code_below    <= (code & ~pointer) | (pointer >> 1);
+        code_above    <= code | (pointer >> 1);
+        top_bit       <= code[3];
+        carry         <= code[2] & code[1];
+        flip          <= code[2] ^ code[1];
+        saturated     <= &code[3:1];
+        low_bit       <= !code[1];
+        low_bit_clear <= !code[1] & !last_zero & (code[3:2] != 2'd0);
+        extra_trial   <= last_zero;
+        leaf          <= pointer[0] | last_zero;
+        at_one        <= pointer[0] & (code[3:1] == 3'd0);
+        at_top        <= pointer[0] & (code[3:1] == 3'd7);
 
-        code_plus_one <= 5'(trial) + 5'd1;
-        code_plus_two <= trial + 4'd2;
-        two_saturates <= trial >= 4'd13;
-        code_below    <= (trial & ~trial_pointer) | (trial_pointer >> 1);
-        code_above    <= trial | (trial_pointer >> 1);
-        leaf          <= trial_pointer[0] | trial_zero;
-        leaf_if_clear <= trial_zero | (trial_pointer[0] & (trial != 4'd1));
-        at_one        <= trial_pointer[0] & (trial == 4'd1);
-        at_top        <= trial_pointer[0] & (trial == 4'd15);
+        code_if_clear <= leaf ? code_plus_one : code_below;
+        code_if_not   <= leaf ? code_plus_two : code_above;
+        leaf_if_clear <= leaf & !at_one;
 
-        code_if_clear <= leaf_if_clear ? code_plus_one[3:0] | {4{code_plus_one[4]}} : code_below;
-        code_if_not   <= leaf ? code_plus_two | {4{two_saturates}} : code_above;
+        // a start follows every cycle with en_sync low; its first trial is 8, the middle of 0..16
+        next_if_clear <= en_sync ? code_if_clear : 4'd8;
+        next_if_not   <= code_if_not;
     end
 
-    // next state for either decision; the registered result only selects
-    logic [3:0] code_clear, code_not, pointer_next;
-    logic       busy_clear, busy_not, done_clear, done_not, fail_clear, fail_not;
-    logic       zero_clear, zero_not;
-
-    always_comb begin
-        {code_clear, busy_clear, done_clear, fail_clear, zero_clear} = {code, busy, done, fail, last_zero};
-        {code_not, busy_not, done_not, fail_not, zero_not}           = {code, busy, done, fail, last_zero};
-        pointer_next = pointer;
-
-        if (!en_sync) begin
-            {busy_clear, done_clear, busy_not, done_not} = '0;
-        end else if (!en_last) begin
-            // start: first trial at 8, the middle of 0..16
-            {code_clear, code_not} = {4'd8, 4'd8};
-            {busy_clear, busy_not} = 2'b11;
-            {done_clear, done_not, fail_clear, fail_not, zero_clear, zero_not} = '0;
-            pointer_next = 4'b1000;
-        end else if (decide) begin
-            pointer_next = pointer >> 1;
-
-            // the trial clears: search below it
-            code_clear = code_if_clear;
-            busy_clear = !leaf_if_clear;
-            done_clear = leaf_if_clear;
-            zero_clear = at_one;
-
-            // the trial does not clear: search above it
-            code_not = code_if_not;
-            busy_not = !leaf;
-            done_not = leaf;
-            fail_not = at_top;
-            zero_not = 1'b0;
-        end
-    end
+    // acting cycle: a start, or a decision, with en_sync still high
+    logic take;
+    assign take = en_sync & act;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             en_sync   <= 1'b0;
             en_last   <= 1'b0;
-            dec_q     <= 1'b0;
-            busy      <= 1'b0;
+            dec_q     <= 2'b10;
+            dec_n     <= 1'b1;
             phase     <= '0;
+            due       <= 1'b0;
             decide    <= 1'b0;
+            act       <= 1'b1;
             pointer   <= 4'd0;
             last_zero <= 1'b0;
             code      <= 4'd15;
@@ -134,18 +121,23 @@ module kaods_search #(
         end else begin
             en_sync <= en;
             en_last <= en_sync;
-            dec_q   <= dec;
+            dec_q   <= {2{dec | !en_sync}};
+            dec_n   <= !dec & en_sync;
 
-            // the count runs freely and only matters while busy
-            phase  <= (en_sync && !en_last) ? (SETTLE + 1)'(1) : {phase[SETTLE-1:0], phase[SETTLE]};
-            decide <= en_sync && busy && phase[SETTLE-1];
+            // The count, pointer and last_zero restart whenever en_last is low and ignore en_sync
+            // otherwise. A search that en_sync abandons leaves the outputs alone, and the next
+            // cycle with en_sync high is a start.
+            phase     <= en_last ? {phase[SETTLE-1:0], phase[SETTLE]} : (SETTLE + 1)'(1);
+            due       <= en_last & !done & phase[SETTLE-2];
+            decide    <= en_sync & en_last & due;
+            act       <= !en_sync | (en_last & due);
+            pointer   <= decide ? pointer >> 1 : (en_last ? pointer : 4'b1000);
+            last_zero <= decide ? !dec_n & at_one : en_last & last_zero;
 
-            pointer   <= pointer_next;
-            code      <= dec_q ? code_clear : code_not;
-            busy      <= dec_q ? busy_clear : busy_not;
-            done      <= dec_q ? done_clear : done_not;
-            fail      <= dec_q ? fail_clear : fail_not;
-            last_zero <= dec_q ? zero_clear : zero_not;
+            code[3:2] <= take ? (dec_q[1] ? next_if_clear[3:2] : next_if_not[3:2]) : code[3:2];
+            code[1:0] <= take ? (dec_q[0] ? next_if_clear[1:0] : next_if_not[1:0]) : code[1:0];
+            done <= en_sync & (decide ? (dec_n ? leaf : leaf_if_clear) : done);
+            fail <= take ? dec_n & at_top : fail;
         end
     end
 

@@ -60,8 +60,8 @@ def broken_bench_figures(tmp_path, *edits):
 def test_bench_catches_missing_margin_code(tmp_path):
     # a search that keeps the lowest clearing code, without the extra code, must fail
     found = broken_bench_figures(tmp_path,
-                                 ("code_plus_one[3:0] | {4{code_plus_one[4]}}", "trial | {4{code_plus_one[4]}}"),
-                                 ("code_plus_two | {4{two_saturates}}", "code_plus_one[3:0] | {4{two_saturates}}"))
+                                 ("leaf ? code_plus_one : code_below", "leaf ? code_plus_one - 4'd1 : code_below"),
+                                 ("leaf ? code_plus_two : code_above", "leaf ? code_plus_two - 4'd1 : code_above"))
     assert found["failures"] > 0
 
 
@@ -93,6 +93,6 @@ def test_equivalence_bench_catches_a_late_fail_flag(tmp_path):
     # fail set by every last trial that does not clear, not only by code 15
     broken = tmp_path / "kaods_search.sv"
     text = RTL.read_text()
-    assert text.count("fail_not = at_top;") == 1
-    broken.write_text(text.replace("fail_not = at_top;", "fail_not = leaf;"))
+    assert text.count("dec_n & at_top") == 1
+    broken.write_text(text.replace("dec_n & at_top", "dec_n & leaf"))
     assert equivalence_figures(tmp_path, broken, 7)["mismatches"] > 0
