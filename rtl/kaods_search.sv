@@ -1,9 +1,10 @@
 // Tail-current search for the KAODS VCO.
 // On a rising en the module binary-searches the 17 outcomes (codes 0 to 15, or none) for the lowest tail
 // code whose VCO amplitude clears the detector, sampling the comparator after each trial has settled for
-// SETTLE cycles, and keeps that code plus one (code 15 with fail set when nothing clears). A three-stage
-// look-ahead registers both possible next values of every output before each decision, so the registered
-// comparator result and en_sync only select between registers.
+// SETTLE cycles, and keeps that code plus one (code 15 with fail set when nothing clears). During the
+// settle count a three-stage look-ahead registers the next code for either comparator result, and the
+// flags that end the search, so in the deciding cycle the registered comparator result and en_sync only
+// select between registers.
 
 `timescale 1ns / 1ps
 
@@ -35,11 +36,13 @@ module kaods_search #(
     logic [1:0] dec_q;
     logic       dec_n;
 
-    // settle count, one-hot; due precedes decide by a cycle, act marks a start or a decision
+    // Settle count, one-hot. due precedes decide by a cycle, and act marks a start or a decision.
+    // Its inverted copy (rest) serves fail, to split the load.
     logic [SETTLE:0] phase;
     logic            due;
     logic            decide;
     logic            act;
+    logic            rest;
 
     // trial bit pointer; last_zero marks the extra trial of code 0 after code 1 clears
     logic [3:0] pointer;
@@ -64,13 +67,14 @@ module kaods_search #(
     logic [3:0] code_if_not;
     logic       leaf_if_clear;
 
-    // stage 3: next code for either decision, the clearing one replaced by the first trial before a start
+    // stage 3: next code for either decision, with the first trial in place of the clearing one
+    // before a start
     logic [3:0] next_if_clear;
     logic [3:0] next_if_not;
 
     // At the last pointer bit the trial is odd, so code + 1 and code + 2 differ from code[3:1] + 1
     // only in bit 0, and code 1 and code 15 are told apart by code[3:1] alone. The extra trial
-    // (code 0) gives 1 or 2. Code 1 that clears gives 0, as code_below does.
+    // (code 0) gives 1 or 2. Code 1 that clears gives 0 (the extra trial), as code_below does.
     logic [3:0] code_plus_one;
     logic [3:0] code_plus_two;
     assign code_plus_one = {top_bit | carry, flip | saturated, low_bit_clear | saturated, saturated | extra_trial};
@@ -101,7 +105,9 @@ module kaods_search #(
 
     // acting cycle: a start, or a decision, with en_sync still high
     logic take;
-    assign take = en_sync & act;
+    logic take_fail;
+    assign take      = en_sync & act;
+    assign take_fail = en_sync & !rest;
 
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
@@ -113,6 +119,7 @@ module kaods_search #(
             due       <= 1'b0;
             decide    <= 1'b0;
             act       <= 1'b1;
+            rest      <= 1'b0;
             pointer   <= 4'd0;
             last_zero <= 1'b0;
             code      <= 4'd15;
@@ -131,13 +138,14 @@ module kaods_search #(
             due       <= en_last & !done & phase[SETTLE-2];
             decide    <= en_sync & en_last & due;
             act       <= !en_sync | (en_last & due);
+            rest      <= en_sync & !(en_last & due);
             pointer   <= decide ? pointer >> 1 : (en_last ? pointer : 4'b1000);
             last_zero <= decide ? !dec_n & at_one : en_last & last_zero;
 
             code[3:2] <= take ? (dec_q[1] ? next_if_clear[3:2] : next_if_not[3:2]) : code[3:2];
             code[1:0] <= take ? (dec_q[0] ? next_if_clear[1:0] : next_if_not[1:0]) : code[1:0];
             done <= en_sync & (decide ? (dec_n ? leaf : leaf_if_clear) : done);
-            fail <= take ? dec_n & at_top : fail;
+            fail <= take_fail ? dec_n & at_top : fail;
         end
     end
 
