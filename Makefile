@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots model-records search-table
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots model-records search-table flow
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -103,3 +103,7 @@ model-records: build
 # the search's table for the cocotb bench, from the model records
 search-table:
 	$(PYTHON) -m kaods.model_records search-table $(MODEL_RUN) doc/model tests/cases/search_params.json
+
+# the search logic through the kit's stock OpenROAD flow, with its violations and slack at both library corners
+flow:
+	signoff sim $(CONFIG) flow --samples 0 --out build/sim/flow -j 1
