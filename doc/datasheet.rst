@@ -323,6 +323,13 @@ that corner is named.
      - 41.3
      - ns
      - chain, extracted core, C3
+   * - Search logic setup and hold slack
+     - 1 GHz, 5% derate, routed; slow Liberty 1.08 V 125 C, fast 1.32 V -40 C
+     - 0.020 (slow)
+     -
+     - 0.114 (fast)
+     - ns
+     - routed logic, FL14
    * - Supply power after the search
      - vcc only
      - 14.7 (ss_cold)
@@ -448,7 +455,19 @@ samples dec. The result is the lowest clearing code plus one, saturated at
 15. If no code clears, the code is 15 and fail is set. done rises at most 42
 cycles after en (42.0 ns in Icarus over every outcome, run C3), within the
 required 50 ns. In the chain at the four corners it took 33.3 to
-41.3 ns.
+41.3 ns. The comparator resolves after the falling clock edge, so the logic
+registers its result on the next rising edge and each decision acts on the
+result of the cycle before, which leaves the tank and detector 6.5 ns to
+settle after a code step.
+
+The logic is 160 cells after synthesis, 62 of them flops. Through the kit's
+stock OpenROAD flow at 1 GHz it routes with no violations, and its worst
+setup or hold slack is 0.020 ns at the slow Liberty corner and 0.114 ns at
+the fast one, each with a 5% derate (run FL14). Its testbench in cocotb
+runs the search against the model's amplitudes and detector settling at the
+four corners, with thresholds across the whole amplitude range and the edge
+cases (no code clears, only code 15, code 0, en dropped mid-search), and
+found no failure in 104 searches (run G4).
 
 For example, in the chain at tt (run C3) the amplitude first clears the trip
 at code 1, so the search keeps code 2 and the tank settles at 0.571 V
@@ -654,6 +673,12 @@ Runs
    * - D3
      - ``signoff sim signoff/kaods.toml core --corner ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/D3 -j 1``
      - extracted core
+   * - FL14
+     - ``signoff sim signoff/kaods.toml flow --samples 0 -j 1`` (``make flow``)
+     - routed logic, slow and fast Liberty
+   * - G4
+     - ``signoff sim signoff/kaods.toml logic --samples 0 -j 1``
+     - logic in Icarus, cocotb bench around the model (table of run M3)
    * - M3
      - ``make model-records MODEL_RUN=M3`` (the records in doc/model)
      - model fitted to schematic block runs with the extracted core

@@ -4,8 +4,9 @@ Design review
 The plan was reviewed before any design work by reviewers who had no part in
 it. They worked cases by hand from the kit's model cards and reported faults
 R1 to R10. A second reading of the plan added R11. The runs of the first
-chain gave R12 to R14 and R20, and a reading of the plan's second revision
-gave R15 to R19. Each finding is listed with its severity, the fix as built
+chain gave R12 to R14, R20 and R21 (the last from a yosys and OpenSTA run of
+the search on the kit's slow Liberty), and a reading of the plan's second
+revision gave R15 to R19. Each finding is listed with its severity, the fix as built
 and the test or run that covers it. Figures name their run in the README's
 table of runs and say whether they come from the schematic or the extracted
 core.
@@ -193,3 +194,19 @@ core.
        bench prints h4_rej_db and h6_rej_db
      - own row h4_rej at 30 dB or more: 47.8, 44.0, 45.7 and 39.3 dB at tt, ss_cold, ss_hot
        and ff_cold (extracted, run C3)
+   * - R21
+     - the search synthesised onto the kit's slow Liberty (1.08 V, 125 C) and
+       timed at 1 GHz with a 5% derate: low + high, the +1 and the next sum,
+       three 5-bit adders in series ahead of the code register, made a
+       3.27 ns path (slack -2.47 ns, -1.24 ns at typical)
+     - blocks flow_slack_slow; the search as gates would not run at 1 GHz
+     - successive-approximation trial with a one-hot pointer, both next codes
+       registered during the settle count, the comparator's result registered
+       on every edge (the decision acts on the previous cycle's result), and
+       every output a select between registers of that result and en_sync;
+       cycle count and outcomes unchanged
+     - the stock flow: slack +0.020 ns at the slow Liberty and +0.114 ns at
+       the fast one, no violations (routed logic, run FL14); the Icarus bench
+       of every outcome, the equivalence bench against the first search (dec
+       one cycle late) at SETTLE 7 and 3, the cocotb bench and the d_cosim
+       search bench

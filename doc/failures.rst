@@ -266,3 +266,61 @@ Time step too small at the clock's corners
     With the 65 uA tail units the vco bench stopped the same way at two
     crossings (slow_bcs and fast_wcs, run X1), in its gear run, and its
     clock is now the same smooth source.
+
+Model
+-----
+
+Time step too small at the end of a run
+    The model bench's runs stopped with a time step too small when a run
+    stepped onto a breakpoint a few fs away, the end of the analysis or a
+    ``stop when time > X`` (ff_cold in runs M1 and M2, and a trial at tt).
+    Every run now halts on a node that carries the time (``Bhalt halt 0 v =
+    time``), 20 ps before the analysis ends, which sets no breakpoint.
+
+Detector read after a step down
+    With code 0 reached from code 15 the detector had not finished drooping,
+    so code 0 looked above the threshold and read higher than code 1. Every
+    code is now reached from below.
+
+Band switching in the tuning runs
+    From band 3 to band 4 every band bit flips at once, the tank passes
+    through band 7 and settles about 0.3 ns later. The tuning runs step the
+    bands in Gray order.
+
+Trip read with the comparator held in reset
+    The trip read 0.569 V at ss_hot, which gave code 9 against the chain's 6.
+    With the clock running and the amplitude runs at the band of the tuning
+    curves it reads 0.563 V and code 7, still one above the chain (run M3).
+    The chain's search reaches its codes from both sides after seven cycles
+    at a slightly different Vtune. pout_err is not affected.
+
+Search logic
+------------
+
+Timing at 1 GHz on the slow Liberty
+    The first search (low + high, +1 and the next sum in series) had a slack
+    of -2.156 ns at the slow Liberty (1.08 V, 125 C, 5% derate) and -0.565 ns
+    at the fast one, through the stock flow (run FL1). Working out both next
+    trials during the settle count gave -0.642 and -0.082 ns (FL2), and a
+    successive-approximation trial with a one-hot pointer, where the
+    decision only selects, gave -0.342 and -0.008 ns (FL3). At that point the
+    comparator's result, which arrives 0.8 ns into the cycle (falling edge
+    and its 300 ps budget), set both figures. Registering it on every edge
+    and deciding on the previous cycle's result, and counting the output
+    budgets from the registers' mean clock arrival, gave -0.178 and
+    +0.123 ns (FL6). At the slow Liberty a flop's clock-to-q (0.37 ns) and
+    setup (0.18 ns) leave about 0.45 ns, one mux and one gate, and the state
+    registers' next state (en, start, decide and the select) was three to
+    four gates deep. Registering both candidates and the start values a
+    cycle ahead, so that en_sync and the registered result only select, gave
+    -0.104 ns. The rest of the miss was flops with fanouts of 5 to 8, which
+    slowed clock-to-q and the select, and stage-1 flags of three gates. An
+    odd trial at the last pointer bit turns code + 1 and code + 2 into an
+    increment of code[3:1] (-0.065 ns). Copies of the comparator's flop got
+    -0.018 ns, and they must differ in polarity or reset value, because yosys
+    merges equal flops even with keep on their wires. Forcing the registered
+    result at a start took the start gating off en_sync's fanout (+0.003 ns),
+    and giving fail its own acting flag gave +0.020 ns at the slow Liberty and
+    +0.114 ns at the fast one (FL14). The same split on two code bits instead
+    gave -0.007 ns, so the placer's buffering decides the last few tens of
+    picoseconds and the slow margin is thin.

@@ -234,3 +234,10 @@ run simulates the drawn core it says so; every other block is a schematic.
 | D4 | `python3 -m kaods.plots doc/model build/sim/D2/spec/chain/tt/chain_search.raw D2 build/sim/D1/spec/core/tt/core.raw D1` | d760afe | the PNGs in doc/ |
 | P3 | `make phase-noise` (out build/sim/P3), on the records of run M3 | 8518824 | phase noise at 24 GHz, an estimate: -92.9 to -94.8 dBc/Hz at 1 MHz, loaded Q 9.6 to 10.2, F 9.3 to 12.2, poly resistors 0.8 to 1.6% of the noise |
 | B2 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 --at band_step=1.25e-13 -j 1`, the run of `make band-step` | 7a69fcf (circuits as at 85b900b) | band edges at the searched code 25.2892 and 23.3929 GHz at half the step, against D2's 25.2931 and 23.3958: moves of 3.9 and 2.9 MHz; every other figure equal to C3's |
+| FL1 | `python3 flow/run.py` on a copy with the first search | 7a69fcf | the stock flow on the first search: no violations, slack -2.156 ns slow and -0.565 ns fast |
+| FL2 | `signoff sim signoff/kaods.toml flow --samples 0 -j 1` | 1677287 | both next trials registered during the settle count: -0.642 and -0.082 ns |
+| FL3 | the same | 21c9769 | successive-approximation trial with a one-hot pointer: -0.342 and -0.008 ns, set by the comparator's input |
+| FL6 | the same | 8245e17 | the comparator's result registered, outputs budgeted from the registers' clock: -0.178 and +0.123 ns |
+| FL14 | the same (`make flow`) | eccddc7 | every output a select between registers: no violations, slack +0.020 ns slow and +0.114 ns fast, 160 cells after synthesis; the same figures twice at 172cc99, once with HOME empty |
+| G4 | `signoff sim signoff/kaods.toml logic --samples 0 -j 1` | eccddc7 | cocotb bench around the model (table of run M3): no failure in 104 searches; unknown outputs 0, search time 41.99 ns in Icarus |
+| SC5 | `signoff sim signoff/kaods.toml search --corner tt --samples 0 -j 1` | eccddc7 | the d_cosim search bench at tt with the final logic: errors 0 |
