@@ -21,6 +21,13 @@ SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic 
 # figures schematic, because the rest of the deck is.
 WITH_DRAWN_CORE = {"core", "quiet", "chain", "vco"}
 MIXED = "extracted core, rest schematic"
+
+# Command benches, whose figures signoff labels by the configured netlists
+BY_BENCH = {
+    "model": "model fitted to block runs, extracted core, rest schematic",
+    "logic": "logic (Icarus)",
+    "flow": "routed logic, stock OpenROAD flow",
+}
 CONFIGURATIONS = {
     "kaods": ("signoff/kaods.limits.toml", "signoff/kaods.toml"),
     "kaods_core": ("signoff/kaods_core.limits.toml",),
@@ -81,8 +88,9 @@ def table(run, paths):
                 worst = special[measure.worst_index([float(r["value"]) for r in special], kind)]
                 cells[0] = f"{float(worst['value']):.4g} ({worst['where']})"
             if found:
-                source = SOURCE.get(found[0]["netlist"], found[0]["netlist"])
-                if source == "schematic" and spec.get("figure", "").split(".")[0] in WITH_DRAWN_CORE:
+                bench = spec.get("figure", "").split(".")[0]
+                source = BY_BENCH.get(bench) or SOURCE.get(found[0]["netlist"], found[0]["netlist"])
+                if source == "schematic" and bench in WITH_DRAWN_CORE:
                     source = MIXED
                 source += f", {run}"
             else:
