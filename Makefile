@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots model-records search-table flow
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step band-convergence mc crossings phase-noise plots model-records search-table flow
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -69,6 +69,11 @@ chain: build
 # the chain's start-up and band-edge runs at half their step, against its own at typical
 band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13
+
+# the edge runs of a finished chain run at typical, alone, at 0.5 to 0.0625 ps
+CHAIN_RUN ?= build/signoff/kaods/spec/chain/tt
+band-convergence:
+	$(PYTHON) benches/band_convergence.py $(CHAIN_RUN) build/band_convergence --jobs 3
 
 # the phase-noise estimate at every corner, from the model's records in doc/model
 phase-noise: build

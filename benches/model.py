@@ -25,8 +25,9 @@ import chain_steps  # noqa: E402
 from kaods import chain, measure, model, raw, spectrum  # noqa: E402
 
 NS = 1e-9
-# one ngspice at a time, so that each corner holds one core beside the chain in CI
-WORKERS = 1
+# Three ngspice at a time. In CI the tail-bit fault reruns this bench alone at
+# typical after the sign-off runs, where one at a time set the wall time.
+WORKERS = 3
 # every analysis runs this far past the last time it needs, and is halted before
 HALT_PAST = 20e-12
 TANK_VECTORS = "v(tp) v(tn)"
@@ -267,10 +268,19 @@ def final_deck(prediction, env, vdd):
 
 
 def simulate(name, text, folder):
-    path = folder / f"{name}.cir"
+    """One ngspice in a folder of its own; its deck, log and raw files are
+    then moved up into the bench's folder."""
+    work = folder / name
+    work.mkdir(exist_ok=True)
+    (work / ".spiceinit").write_text((folder / ".spiceinit").read_text())
+    path = work / f"{name}.cir"
     path.write_text(text)
-    with open(folder / f"{name}.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    with open(work / f"{name}.log", "w") as log:
+        result = subprocess.run(["ngspice", "-b", path.name], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    for output in [path, work / f"{name}.log"] + sorted(work.glob("*.raw")):
+        output.replace(folder / output.name)
+    (work / ".spiceinit").unlink()
+    work.rmdir()
     if result.returncode != 0:
         raise BenchError(f"{name}: ngspice stopped with exit code {result.returncode}, see {name}.log")
     return name

@@ -224,15 +224,23 @@ Restart kick swamped by the restart itself
     operating point, and the restart after power-down is printed apart as
     restart_ns and wake_ns.
 
-Band edges against half the step (open)
-    Halving the band sweep's step from 0.25 to 0.125 ps at typical (run B1
-    against run T1) moved the
-    band edges by up to 12.2 MHz (band 0 at vtune 0.2 V, the first reading
-    after the tune step) against an aim of 2 MHz; the covering band's edges
-    moved 2.2 and 1.3 MHz. An earlier sweep that started its first band 2.2 ns
-    after the kick moved band 0 by 16 MHz. The larger moves sit at the first
-    bands after a step, so the 0.45 ns settle before each reading is the next
-    thing to lengthen.
+Band edges against half the step (unmet, three attempts)
+    The plan asks that a band edge move by less than 2 MHz when the step of
+    the edge runs is halved. Halving it from 0.25 to 0.125 ps at typical
+    moved the edges of the whole sweep by up to 12.2 MHz (run B1 against run
+    T1; band 0 at vtune 0.2 V, the first reading after a tune step), and the
+    covering band's by 2.2 and 1.3 MHz. At the searched code, where the band
+    row's figure is read, the same halving moved them by 3.9 and 2.9 MHz (run
+    B2 against D2). We took the moves for settling and read later, and run
+    B3 repeats the two edge runs of run C5 at typical, alone and to 5.5 ns, at
+    0.5, 0.25, 0.125 and 0.0625 ps. Each halving moves the 0.2 V edge by 4.1,
+    5.3 and 4.5 MHz and the 0.9 V edge by 3.3, 3.9 and 2.8 MHz, the same in
+    every window from 2.75 to 5.5 ns, while the amplitude converges (628.6,
+    625.0, 622.7 and 621.5 mV at 0.2 V). The moves are not settling, and they
+    don't shrink as the step does down to 0.0625 ps, four times the cost of
+    the chain's edge runs. No step within reach holds them to 2 MHz. The
+    readings span 14 MHz from 0.5 to 0.0625 ps, under 3% of the smallest band
+    margin (500.1 MHz at ff_cold, run C4).
 
 Time step too small at typical
     With ngspice's default current tolerance the typical chain stopped at
@@ -293,6 +301,37 @@ Trip read with the comparator held in reset
     curves it reads 0.563 V and code 7, still one above the chain (run M3).
     The chain's search reaches its codes from both sides after seven cycles
     at a slightly different Vtune. pout_err is not affected.
+
+Run time
+--------
+
+Chain and model CPU (unmet, three attempts)
+    The plan budgets 25 CPU minutes a chain corner and 10 a model corner.
+    The chain takes 1474 to 1974 s (run C4) and the model bench 670 to 938 s
+    (run M3). ngspice's own count on a model tuning run at typical (run R5)
+    shows where the time goes: 1627 equations, about 4 Newton iterations a
+    time point and 86% of the analysis in loading the devices, with the step
+    at its 1 ps limit nearly throughout. A reltol of 1e-3 in place of 1e-4
+    left that tuning run at 39 s against 40 (run R2), and on the chain's
+    search at ff_cold it took 633 s against 722 s but moved pout from 2.61 to 0.99 dBm (run
+    R1), so it was dropped. KLU in place of the default solver gave 38 s
+    against 40 (run R3). Merging the tail's fixed leg of 17 units into one
+    switch and one source, to see whether the tail's 130 MOS devices set the
+    load time, gave 42 s (run R4). What is left is simulated time, which the
+    rows need, and a longer step, which moves the frequency readings (see
+    "Band edges against half the step"). The CI wall time gained from the
+    model bench running three ngspice at once: one at a time, the tail-bit
+    fault's rerun at typical took 628 s after the sign-off runs in run C4;
+    with three it takes 291 s (run M4).
+
+Search output depends on the run's history (open)
+    The chain's search at ff_cold, run alone from the deck of run C5 with the
+    same options (run R1), gave pout 2.61 dBm and pdc 29.5 mW against 2.22 dBm
+    and 30.1 mW in the chain's own session. The tank's amplitude is the same
+    (639 and 640 mV), and both outputs are steady over the last 7 ns, at 435
+    and 416 mV of peak. So the driver and doubler settle to a point that
+    depends on what ran before, by about 0.4 dB. It has not been traced. The
+    model's pout_err at ff_cold (0.44 dB, run C4) is of the same size.
 
 Search logic
 ------------

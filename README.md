@@ -166,6 +166,7 @@ packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 | `make emitter-return` | the core bench at ss_hot with the doubler's emitter return added to the extraction (run E1) |
 | `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
 | `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
+| `make band-convergence` | the edge runs of a finished chain run at typical (CHAIN_RUN, by default CI's), alone, at steps of 0.5 to 0.0625 ps |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
 | `make model-records MODEL_RUN=Mx` | the model bench at every corner, one at a time, and its records in doc/model/ |
 | `make search-table MODEL_RUN=Mx` | tests/cases/search_params.json for the search's cocotb bench, from the records |
