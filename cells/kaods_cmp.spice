@@ -54,10 +54,15 @@ XM22 reset_n o1 vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68
 XM23 reset_n o1 gnd gnd sg13_lv_nmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 
 * NAND SR latch, q taken straight from it
-XM24 q set_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+* Before o1 and o2 part, both rise past the inverters' threshold (to about 65% of vcc
+* with fast devices at 85 C and 1.32 V), so set_n and reset_n dip together. q's side is
+* skewed so that such a dip cannot lift a low q: a 1.5 um pull-up and a 3 um stack. A
+* rising q has about 70 ps in hand at ss_cold, and the wider stack speeds the falling q,
+* which sets the decision time there.
+XM24 q set_n vcc vcc sg13_lv_pmos w=1.5u l=0.13u ng=1 as=0.51p ad=0.51p ps=3.68u pd=3.68u
 XM25 q qb vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
-XM26 q set_n stack_q gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
-XM27 stack_q qb gnd gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
+XM26 q set_n stack_q gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
+XM27 stack_q qb gnd gnd sg13_lv_nmos w=3u l=0.13u ng=1 as=1.02p ad=1.02p ps=6.68u pd=6.68u
 XM28 qb reset_n vcc vcc sg13_lv_pmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
 XM29 qb q vcc vcc sg13_lv_pmos w=1u l=0.13u ng=1 as=0.34p ad=0.34p ps=2.68u pd=2.68u
 XM30 qb reset_n stack_qb gnd sg13_lv_nmos w=2u l=0.13u ng=1 as=0.68p ad=0.68p ps=4.68u pd=4.68u
