@@ -107,15 +107,15 @@ are included.
      - 1.68, 0.94
      - 1.84, 0.93
    * - cmp: decision_ps
-     - 269.1
-     - 250.8
-     - 461.0
-     - 260.1
+     - 261.7
+     - 245.3
+     - 454.6
+     - 255.3
    * - cmp: cases decided (of 8)
      - 8
      - 8
      - 8
-     - 7 at 85 C and 1.32 V, 8 elsewhere
+     - 8
    * - cmp: well_ua
      - 0.094
      - 0.031
@@ -134,12 +134,11 @@ of its clock's pulse, the same failure as the chain's (see the design
 failures). Its clock is now a smooth source, and the figures above come from
 the run after that change.
 
-Every row met at every crossing except two comparator figures. The decision
-time at slow_bcs (461.0 ps at 1.08 V and -20 C) is the slow corner's own
-miss, which stays open as cmp_decision. At fast_wcs, 85 C and 1.32 V (the
-settings of the well row, with fast devices and wcs passives), the comparator
-did not decide the -5 mV case at the low common mode within the half cycle,
-so 7 of its 8 cases passed. That crossing is listed in ``signoff/pending`` as
-cmp_pass_fast_hot with its figure; it was not mended. The core holds h4_rej
+Every row met at every crossing except the decision time at slow_bcs
+(454.6 ps at 1.08 V and -20 C), the slow corner's own miss, which stays open
+as cmp_decision. In run X1 the comparator left the -5 mV case at the low
+common mode undecided at fast_wcs, 85 C and 1.32 V (7 of 8). That was mended
+by skewing its SR latch, and its rows above come from the cmp bench's rerun
+at the crossings after that change (run K4). The core holds h4_rej
 at 35.8 dB and fund_rej at 58.3 dB at fast_wcs, the lowest of the crossings,
 and pout stays within 0.06 to 1.03 dBm.

@@ -39,12 +39,29 @@ Decision time at ss_cold (open, five attempts)
     vcc before they part. Smaller regenerative devices (2 x 3 um) load o1 and o2
     less. The cell that went in decides all 8 cases at every corner, worst
     461.9 ps at ss_cold. In the chain the detector sits near 0.31 V at ss_cold,
-    where the worst case is 322.8 ps.
+    where the worst case is 322.8 ps. Skewing the SR latch for the fast, hot
+    crossing (below) brought the worst case to 455.4 ps, and 316.0 ps at 0.3 V
+    common mode (run K4).
 
 Input offset
     One 32 um input device a side kept the kit's whole per-instance length draw,
     about 4.3 mV sigma at tt. Six separate 4 um, L 0.2 um devices a side average
-    it. The new offset has not been measured with mismatch yet.
+    it. The offset is 2.689 mV sigma at tt, -20 C and 1.08 V (run K6).
+
+q lifted at the later edges, fast devices at 85 C and 1.32 V (mended, four attempts)
+    In the crossings run X1 the comparator missed the -5 mV case at 0.3 V
+    common mode at ff_cold_wcs, 85 C and 1.32 V (7 of 8), and it does the same
+    at ff_cold with those settings. The first decision was right. At the
+    segment's later edges o1 and o2 both rose to 0.83 to 0.88 V before they
+    parted, because the forward-biased well makes the input pair strongest
+    there. set_n and reset_n dipped together, and the 2 um pull-up on set_n
+    lifted the low q to 52% of vcc, which the bench reads as a flip.
+    Weakening that pull-up to 1 um passed with q lifted to 43% (run K1). Less
+    forward bias (the well divider's lower resistor at 12 um) passed at the
+    crossing but slowed ss_cold to 479.2 ps (run K2). A 1 um pull-up with a
+    3 um stack let the rising q dip 30% at ss_cold (run K3). A 1.5 um pull-up
+    and a 3 um stack decide 8 of 8 at every corner and crossing, with q's
+    worst excursion 27% of vcc and ss_cold at 455.4 ps (run K4).
 
 Kickback on the detector hold capacitors (open)
     The comparator puts about 20 mV of common-mode kick on vdet and vrep while
@@ -306,23 +323,25 @@ Run time
 --------
 
 Chain and model CPU (unmet, three attempts)
-    The plan budgets 25 CPU minutes a chain corner and 10 a model corner.
-    The chain takes 1474 to 1974 s (run C4) and the model bench 670 to 938 s
-    (run M3). ngspice's own count on a model tuning run at typical (run R5)
-    shows where the time goes: 1627 equations, about 4 Newton iterations a
-    time point and 86% of the analysis in loading the devices, with the step
-    at its 1 ps limit nearly throughout. A reltol of 1e-3 in place of 1e-4
-    left that tuning run at 39 s against 40 (run R2), and on the chain's
-    search at ff_cold it took 633 s against 722 s but moved pout from 2.61 to 0.99 dBm (run
-    R1), so it was dropped. KLU in place of the default solver gave 38 s
-    against 40 (run R3). Merging the tail's fixed leg of 17 units into one
-    switch and one source, to see whether the tail's 130 MOS devices set the
-    load time, gave 42 s (run R4). What is left is simulated time, which the
-    rows need, and a longer step, which moves the frequency readings (see
-    "Band edges against half the step"). The CI wall time gained from the
-    model bench running three ngspice at once: one at a time, the tail-bit
-    fault's rerun at typical took 628 s after the sign-off runs in run C4;
-    with three it takes 291 s (run M4).
+    The plan budgets 25 CPU minutes a chain corner and 10 a model corner. The
+    chain takes 1474 to 1974 s (run C4) and the model bench 670 to 938 s (run
+    M3). ngspice's own count on a model tuning run at typical (run R5) shows
+    where the time goes: 1627 equations, about 4 Newton iterations a time
+    point and 86% of the analysis in loading the devices, with the step at its
+    1 ps limit nearly throughout. The tuning run as it stands took 40 to 44 s
+    a tune point with other runs on the machine (runs C5 and R2). A reltol of
+    1e-3 in place of 1e-4 gave 39 to 40 s (run R2), and on the chain's search
+    at ff_cold it took 633 s against 722 s but moved pout from 2.61 to 0.99
+    dBm (run R1), so it was dropped. KLU in place of the default solver gave
+    38 s (run R3). Merging the tail's fixed leg of 17 units into one switch
+    and one source, to see whether the tail's 130 MOS devices set the load
+    time, gave 42 s (run R4). None of them is outside the spread that the
+    machine's load gives. What is left is simulated time, which the rows need,
+    and a longer step, which moves the frequency readings (see "Band edges
+    against half the step"). CI's wall time did gain from the model bench
+    running three ngspice at once. With one at a time, the tail-bit fault's
+    rerun at typical took 628 s after the sign-off runs (run C4), and with
+    three the bench takes 291 s at typical (run M4).
 
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the

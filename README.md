@@ -225,7 +225,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | S1, S2 | `signoff sim` of quiet at ff_cold on the drawn core, and on the schematic without wire loads | layout branch, merged at 9210d8e | the core's common-mode oscillation (doc/failures.rst) |
 | L2 | `signoff sim signoff/kaods_core.toml quiet` at every corner, with the snubber | layout branch, merged at 9210d8e | quiet decay of 45 dB or more at every corner on the drawn core |
 | H3 | `signoff sim signoff/kaods.toml chain --corner C` at each corner, extracted core | 16ada8e | the chain with its first search and two points at the 65 uA tail units |
-| X1 | `make crossings` | ee99200; cmp again at 1c67e34, tail_step at 16ada8e, vco at 8936658 | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
+| X1 | `make crossings` | ee99200; cmp again at 1c67e34 and at 9f31582 (run K4), tail_step at 16ada8e, vco at 8936658 | doc/crossings.rst; between the runs came the comparator's as_printed setting (how signoff reads well_ua, no figure), the 65 uA tail units and the vco bench's smooth clock |
 | E1 | `make emitter-return` | 1c67e34 | pout at ss_hot on the extracted core, -2.719 dBm, and with the doubler's emitter return from the drawing (4.78 ohm and 1.88 pH a unit stack, 0.093 ohm and 22.3 pH of plane), -3.217 dBm |
 | C3 | `.ci/run` on a clean clone, HOME empty | 85b900b | the tables above; 2328 s wall in all; the models configuration 2319 s wall and 13798 s CPU beside the analog one at 133 s and 284 s; the chain 1474 to 1941 s a corner (ss_cold to ff_cold), above the 30-minute aim |
 | M1 | `make model-records MODEL_RUN=M1` | 679bb73 | the model at tt, ss_cold and ss_hot (pout_err 0.23 to 0.39 dB); ff_cold stopped on a time step too small at the end of a tuning run |
@@ -245,3 +245,12 @@ run simulates the drawn core it says so; every other block is a schematic.
 | G4 | `signoff sim signoff/kaods.toml logic --samples 0 -j 1` | eccddc7 | cocotb bench around the model (table of run M3): no failure in 104 searches; unknown outputs 0, search time 41.99 ns in Icarus |
 | SC5 | `signoff sim signoff/kaods.toml search --corner tt --samples 0 -j 1` | eccddc7 | the d_cosim search bench at tt with the final logic: errors 0 |
 | C4 | `.ci/run` on a clean clone, HOME empty | e2a1a56 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught; 2925 s wall in all, the models configuration 2907 s wall and 17058 s CPU, the chain 1474 to 1974 s a corner, then 628 s of faults |
+| C5 | `.ci/run` on a clean clone, HOME empty | dd744a5 | the same verdicts and figures as C4; 3050 s wall in all, the chain 1564 to 2058 s a corner, then 648 s of faults; its chain folders hold the decks of B3 and R1 |
+| B3 | `make band-convergence CHAIN_RUN=` C5's chain folder at tt | ed97e32 (circuits as at dd744a5) | the edge runs at the searched code alone to 5.5 ns at 0.5, 0.25, 0.125 and 0.0625 ps: each halving moves the edges 4.1, 5.3 and 4.5 MHz at vtune 0.2 V and 3.3, 3.9 and 2.8 MHz at 0.9 V |
+| R1 | C5's chain search deck at ff_cold, run alone by hand with reltol 1e-3 and again as it stands | dd744a5 | pout 0.99 and 2.61 dBm against 2.22 in C5's session; 633 and 722 s |
+| R2 to R5 | C5's first model tuning run at tt (vtune 0.2, 0.3 and 0.4 V), run alone by hand: reltol 1e-3 (R2), KLU (R3, vtune 0.2 V only), the tail's fixed leg merged into one switch and one source (R4, 0.2 V), and 2 ns of it with `rusage all` (R5) | dd744a5 | 39 to 40, 38 and 42 s a tune point against 40 to 44 s as it stands (run alone, R2, and in C5); 1627 equations, about 4 iterations a time point, 86% of the analysis in device loading |
+| M4 | `signoff sim signoff/kaods.toml model --corner tt --samples 0 --out DIR -j 1`, three ngspice at once | ed97e32 | every figure equal to C4's; 291 s wall and 598 s CPU |
+| K0 to K4 | `signoff sim signoff/kaods.toml cmp --samples 0 -j 1` and the cmp bench at the crossings as `make crossings` runs it | dd744a5 (K0), cell variants (K1 to K3), 9f31582 (K4) | the comparator's miss at fast_wcs, 85 C and 1.32 V and its attempts (doc/failures.rst); K4 the cmp rows of doc/crossings.rst, 8 of 8 everywhere, 455.4 ps at ss_cold |
+| K5 | `signoff sim signoff/kaods.toml search --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1` | 9f31582 | errors 0 at every corner |
+| K6 | `signoff sim signoff/kaods.toml threshold --corner tt --samples 30 -j 1` | 9f31582 | offset 2.689 mV sigma, trip 228.95 to 253.07 mV (3 sigma) |
+| K7 | `signoff sim signoff/kaods.toml chain --corner ss_cold --samples 0 -j 1` | 9f31582 | every chain figure at ss_cold equal to C4's |
