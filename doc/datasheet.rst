@@ -396,8 +396,7 @@ that corner is named.
 
 The comparator's decision at ss_cold misses its own budget of 300 ps (it still
 decides every case within half a clock cycle), and the search still finds the
-right code there in the chain. The supply current does not yet fall with the
-tail code, because the tail steers its unused units into a dump.
+right code there in the chain.
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -482,8 +481,9 @@ holds the tail's bias, so the VCO stops. The search keeps its code, so
 duty-cycled operation restarts without a new search. The driver, the doubler
 and their bias stay on. After pd_in falls, the tail current is back within
 2% of its value in 1.99 to 3.83 ns (wake time), and the tank is back at 90%
-of its amplitude in 1.70 to 3.68 ns (restart time, counted from the release
-and started by a 1 mV kick once the tail has woken).
+of its amplitude in 1.70 to 3.68 ns (restart time, counted from the release).
+The chain applies no kick after release, so the tank regrows from what is
+left of its ring-down.
 
 .. list-table::
    :header-rows: 1
