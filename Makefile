@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots model-records search-table flow
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step mc crossings phase-noise plots model-records search-table flow wake
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -73,6 +73,13 @@ band-step: build
 # the phase-noise estimate at every corner, from the model's records in doc/model
 phase-noise: build
 	signoff sim $(CONFIG) phase_noise --corner tt,ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/phase_noise -j 2
+
+# power-down and restart of the whole circuit at each corner's searched code,
+# one corner after another (a recorded run outside CI, under build/wake)
+WAKE_CORNERS ?= ss_hot ss_cold tt ff_cold
+wake: build
+	signoff extract $(CONFIG) kaods_core
+	for corner in $(WAKE_CORNERS); do $(PYTHON) benches/wake.py $$corner || exit 1; done
 
 # the datasheet's plots: the model's records, and the core bench and the chain at typical (runs D1 and D2)
 CORE_RUN ?= D1
