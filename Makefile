@@ -71,9 +71,9 @@ band-step: build
 	signoff sim $(CONFIG) chain --corner tt --at band_step=1.25e-13
 
 # the edge runs of a finished chain run at typical, alone, at 0.5 to 0.0625 ps
-CHAIN_RUN ?= build/signoff/kaods/spec/chain/tt
+EDGE_RUN ?= build/signoff/kaods/spec/chain/tt
 band-convergence:
-	$(PYTHON) benches/band_convergence.py $(CHAIN_RUN) build/band_convergence --jobs 3
+	$(PYTHON) benches/band_convergence.py $(EDGE_RUN) build/band_convergence --jobs 3
 
 # the phase-noise estimate at every corner, from the model's records in doc/model
 phase-noise: build

@@ -166,7 +166,7 @@ packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 | `make emitter-return` | the core bench at ss_hot with the doubler's emitter return added to the extraction (run E1) |
 | `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
 | `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
-| `make band-convergence` | the edge runs of a finished chain run at typical (CHAIN_RUN, by default CI's), alone, at steps of 0.5 to 0.0625 ps |
+| `make band-convergence` | the edge runs of a finished chain run at typical (EDGE_RUN, by default CI's), alone, at steps of 0.5 to 0.0625 ps |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
 | `make model-records MODEL_RUN=Mx` | the model bench at every corner, one at a time, and its records in doc/model/ |
 | `make search-table MODEL_RUN=Mx` | tests/cases/search_params.json for the search's cocotb bench, from the records |
@@ -246,7 +246,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | SC5 | `signoff sim signoff/kaods.toml search --corner tt --samples 0 -j 1` | eccddc7 | the d_cosim search bench at tt with the final logic: errors 0 |
 | C4 | `.ci/run` on a clean clone, HOME empty | e2a1a56 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught; 2925 s wall in all, the models configuration 2907 s wall and 17058 s CPU, the chain 1474 to 1974 s a corner, then 628 s of faults |
 | C5 | `.ci/run` on a clean clone, HOME empty | dd744a5 | the same verdicts and figures as C4; 3050 s wall in all, the chain 1564 to 2058 s a corner, then 648 s of faults; its chain folders hold the decks of B3 and R1 |
-| B3 | `make band-convergence CHAIN_RUN=` C5's chain folder at tt | ed97e32 (circuits as at dd744a5) | the edge runs at the searched code alone to 5.5 ns at 0.5, 0.25, 0.125 and 0.0625 ps: each halving moves the edges 4.1, 5.3 and 4.5 MHz at vtune 0.2 V and 3.3, 3.9 and 2.8 MHz at 0.9 V |
+| B3 | `make band-convergence EDGE_RUN=` C5's chain folder at tt | ed97e32 (circuits as at dd744a5) | the edge runs at the searched code alone to 5.5 ns at 0.5, 0.25, 0.125 and 0.0625 ps: each halving moves the edges 4.1, 5.3 and 4.5 MHz at vtune 0.2 V and 3.3, 3.9 and 2.8 MHz at 0.9 V |
 | R1 | C5's chain search deck at ff_cold, run alone by hand with reltol 1e-3 and again as it stands | dd744a5 | pout 0.99 and 2.61 dBm against 2.22 in C5's session; 633 and 722 s |
 | R2 to R5 | C5's first model tuning run at tt (vtune 0.2, 0.3 and 0.4 V), run alone by hand: reltol 1e-3 (R2), KLU (R3, vtune 0.2 V only), the tail's fixed leg merged into one switch and one source (R4, 0.2 V), and 2 ns of it with `rusage all` (R5) | dd744a5 | 39 to 40, 38 and 42 s a tune point against 40 to 44 s as it stands (run alone, R2, and in C5); 1627 equations, about 4 iterations a time point, 86% of the analysis in device loading |
 | M4 | `signoff sim signoff/kaods.toml model --corner tt --samples 0 --out DIR -j 1`, three ngspice at once | ed97e32 | every figure equal to C4's; 291 s wall and 598 s CPU |
