@@ -87,12 +87,16 @@ Slow band switching
     bit 2, so a 2 ns band step read the wrong band. NMOS pull-downs were added
     and the bias resistors scaled by bit weight.
 
-Code steps kicked the tail's gate line
+Code steps kicked the tail's gate line (mended)
     With plain drain switching each code step coupled 25 to 57 mV onto the
     gate line, and the 50 uA diode against about 3.4 pF took about 4.5 ns to
-    pull it back. Off units are now steered into a replica-npn dump, which
-    brings code steps to 0.2 to 0.9 ns. The dump keeps the VCO's supply current
-    from falling with the code, which is listed as open.
+    pull it back. Off units were then steered into a replica-npn dump, which
+    brought code steps to 0.2 to 0.9 ns but kept the VCO's supply current from
+    falling with the code. Once the line had its own 400 uA diode (below),
+    plain drain switching settled every code step and the release within
+    1.05 to 1.48 ns, with line steps of 33 to 65 mV (tail deck, run TS1), so
+    the dump and its gates were removed and the tail current follows the
+    code again.
 
 Slow power-down release
     After steering, a power-down release still took about 4 ns. A second line
@@ -104,6 +108,27 @@ Reference current ratios
     Drain-voltage mismatch in the NMOS mirror put the reference currents 17%
     high at tt and 26% at ff_cold. A cascode with a stacked diode holds them
     within 3%.
+
+Wake in the chain follows the tank's regrowth (open, three attempts)
+    The plan wants the tail back within 2% of its value 2 ns after power-down
+    release. The chain gives 1.99 to 3.83 ns (run C4), and the wake deck
+    (``make wake``, the chain's circuit at the searched code, 0.1 ns short of
+    the chain at ss_hot) 1.99 to 3.70 ns with the drain-switched tail (run
+    W2). At ss_hot the tail current is back 0.55 ns after release, through the
+    pd buffer and the enable gates, overshoots by 14% and is within 2% by
+    about 1.3 ns. But with no swing the emitter node sits 64 mV lower, so the
+    tail passes 3.9% less current through its 1.2 kohm output resistance
+    until the tank is back. The 10 uA keep-alive lets the tank ring down to
+    round-off in 5 ns, and its regrowth takes about 3 ns. Holding 5, 6 and 7
+    fixed units on in power-down gave 2.33, 1.96 and 1.67 ns at ss_hot, but
+    from 6 units up the VCO oscillates through power-down at ss_cold and
+    ff_cold, with 5 mA more supply (runs W3 to W5). A 3 fF kick into tp,
+    delayed to the release, gave 1.37 to 1.85 ns at the other corners and
+    2.01 ns at ss_hot, and 6 fF gave 2.04 ns (runs W6 and W7). The kick with a
+    pd inverter three times wider gave 2.05 ns (run W8). What remains at
+    ss_hot is the tail's own release transient and the emitter node's rise as
+    the swing returns. No change went into the product. Without noise the
+    simulated restart from round-off is slower than silicon's from kT/C.
 
 VCO bench loads lighter than the chain's
     The VCO bench first stood a 2 kohm and 40 fF load a side in for the driver

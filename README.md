@@ -9,9 +9,8 @@ at the port) matches that node to 50 ohm. At enable, a SystemVerilog search
 sets the VCO's tail DAC to the lowest code whose amplitude clears a
 peak-detector threshold, plus one code, so the VCO's pair runs at the least
 current that still gives the doubler its drive and the oscillator its
-start-up margin at every corner. The tail steers its unused units into a
-dump, so the supply current does not yet fall with the code (listed in
-`signoff/pending`).
+start-up margin at every corner. The tail's unused units are switched off at
+the drain, so the tail current follows the code.
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and every
 coil is a lumped model with Q 10. The driver-and-doubler core (kaods_core) is
@@ -167,6 +166,7 @@ packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 | `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
 | `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
 | `make band-convergence` | the edge runs of a finished chain run at typical (EDGE_RUN, by default CI's), alone, at steps of 0.5 to 0.0625 ps |
+| `make wake` | the wake deck at every corner: the chain's circuit at the searched code, power-down and release, wake and restart (`benches/wake.py`, outside CI) |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
 | `make model-records MODEL_RUN=Mx` | the model bench at every corner, one at a time, and its records in doc/model/ |
 | `make search-table MODEL_RUN=Mx` | tests/cases/search_params.json for the search's cocotb bench, from the records |
@@ -254,3 +254,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | K5 | `signoff sim signoff/kaods.toml search --corner tt,ss_cold,ss_hot,ff_cold --samples 0 -j 1` | 9f31582 | errors 0 at every corner |
 | K6 | `signoff sim signoff/kaods.toml threshold --corner tt --samples 30 -j 1` | 9f31582 | offset 2.689 mV sigma, trip 228.95 to 253.07 mV (3 sigma) |
 | K7 | `signoff sim signoff/kaods.toml chain --corner ss_cold --samples 0 -j 1` | 9f31582 | every chain figure at ss_cold equal to C4's |
+| TS1 | `signoff sim signoff/kaods.toml tail_step --corner C --samples 0 -j 1` at every corner | 5771b90 | the drain-switched tail: settle_ns 1.206, 1.305, 1.481 and 1.046 at tt, ss_cold, ss_hot and ff_cold, line steps 33 to 65 mV |
+| TS2 | the same at tt and ss_hot | dd744a5 | the steered tail: 1.338 and 1.685 ns, as in C4 |
+| V1 | `signoff sim signoff/kaods.toml vco --corner tt --samples 0 -j 1` | 5771b90 | every vco row at tt held with the drain-switched tail (code-0 start 1.370 ns, full scale 0.9572 V, code step 6.001%, tune range 6.373%) |
+| W1 to W8 | `python3 benches/wake.py CORNER [--trial benches/wake_trials/X.patch]` (`make wake` runs every corner), whole circuit at the searched code, extracted core | 450bdd2 and 0061aea | wake and restart after power-down: the steered tail (W1), the drain-switched tail (W2) and the attempts in doc/failures.rst (W3 to W8) |
