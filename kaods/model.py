@@ -5,7 +5,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from kaods.chain import BAND_EDGES, BANDS, TARGET, TUNE_RANGE, tune_for
+from kaods.chain import BAND_EDGES, BANDS, TARGET, TUNE_RANGE, margin, tune_for
 
 CODES = 16
 NONE_CLEARS = 16
@@ -104,7 +104,7 @@ class TuningCurves:
     def margin(self, band, shift=0.0, edges=BAND_EDGES):
         """How far the band's whole curve reaches past both band edges."""
         curve = self.f_out[band] + shift
-        return min(edges[0] - curve.min(), curve.max() - edges[1])
+        return margin(curve.min(), curve.max(), edges)
 
     def vtune_for(self, band, target, shift=0.0):
         return tune_for(self.vtune, self.f_out[band] + shift, target=target, limits=TUNE_RANGE)
