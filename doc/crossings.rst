@@ -132,10 +132,7 @@ The vco and tail_step benches were run again after the tail's unit went to
 slow_bcs and fast_wcs with a time step too small on a core HBT, at a corner
 of its clock's pulse, the same failure as the chain's (see the design
 failures). Its clock is now a smooth source, and the figures above come from
-the run after that change. They are from the tail that steered its off units
-into a dump. The drain-switched tail that replaced it has not been run at the
-crossings; at the four corners its tail deck settles in 1.05 to 1.48 ns (run
-TS1).
+the run after that change.
 
 Every row met at every crossing except the decision time at slow_bcs
 (454.6 ps at 1.08 V and -20 C), the slow corner's own miss, which stays open

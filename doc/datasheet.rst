@@ -396,7 +396,8 @@ that corner is named.
 
 The comparator's decision at ss_cold misses its own budget of 300 ps (it still
 decides every case within half a clock cycle), and the search still finds the
-right code there in the chain.
+right code there in the chain. The supply current does not yet fall with the
+tail code, because the tail steers its unused units into a dump.
 
 Output spectrum
 ~~~~~~~~~~~~~~~

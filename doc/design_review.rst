@@ -78,7 +78,8 @@ core.
      - gate-switched tail legs drop the reference line for about 4 ns; pd
        release takes 2 to 12 ns; without a kick the VCO starts from round-off
      - blocks startup, skews the search
-     - units switched at the drain, gate line held by a 400 uA diode, keep-alive leg in power-down; 1 mV kick
+     - units switched at the drain with off units steered into a dump, gate
+       line held by a 400 uA diode, keep-alive leg in power-down; 1 mV kick
        before enable; start-up from a 1 mV kick taken in the chain's second
        circuit at the searched code with the tail settled, because the tank
        restarts by itself within about 1.5 ns of pd release
@@ -86,8 +87,10 @@ core.
        corner; tail_step deck (tail_settle, 0.85 to 1.42 ns); all run C1.
        Open: in the chain the tail takes 2.0 to 3.7 ns to come back within 2%
        of its value before power-down, against the plan's 2 ns (wake deck,
-       runs W1 to W8). The first cell steered off units into a dump; drain
-       switching on the 400 uA line diode replaced it (tail deck, run TS1)
+       runs W1 to W8), and the steering keeps the VCO's supply current from
+       falling with the code; plain drain switching on the 400 uA line diode
+       settles in time (run TS1) but broke two of the model bench's tuning
+       runs (run C6)
    * - R8
      - the chain at 0.3 to 1 ps over about 100 ns takes 23 to 45 CPU minutes
        a corner

@@ -87,16 +87,21 @@ Slow band switching
     bit 2, so a 2 ns band step read the wrong band. NMOS pull-downs were added
     and the bias resistors scaled by bit weight.
 
-Code steps kicked the tail's gate line (mended)
+Code steps kicked the tail's gate line (open, two attempts)
     With plain drain switching each code step coupled 25 to 57 mV onto the
     gate line, and the 50 uA diode against about 3.4 pF took about 4.5 ns to
-    pull it back. Off units were then steered into a replica-npn dump, which
-    brought code steps to 0.2 to 0.9 ns but kept the VCO's supply current from
+    pull it back. Off units are now steered into a replica-npn dump, which
+    brings code steps to 0.2 to 0.9 ns but keeps the VCO's supply current from
     falling with the code. Once the line had its own 400 uA diode (below),
     plain drain switching settled every code step and the release within
-    1.05 to 1.48 ns, with line steps of 33 to 65 mV (tail deck, run TS1), so
-    the dump and its gates were removed and the tail current follows the
-    code again.
+    1.05 to 1.48 ns, with line steps of 33 to 65 mV (tail deck, run TS1), and
+    the vco rows at tt and the chain's rows at every corner held (runs V1 and
+    H4). In the clean-clone run C6 with that cell, though, the model bench
+    lost two tuning runs: the operating point after a reset failed at ss_hot
+    (vtune 0.3 V), and the time step vanished on a core HBT at a band switch
+    at ff_cold (vtune 0.9 V). The same decks with the steered cell ran
+    through (run Z1). So the steered cell stays, and the drain-switched one
+    is kept as a trial for the wake deck (benches/wake_trials).
 
 Slow power-down release
     After steering, a power-down release still took about 4 ns. A second line
@@ -113,8 +118,9 @@ Wake in the chain follows the tank's regrowth (open, three attempts)
     The plan wants the tail back within 2% of its value 2 ns after power-down
     release. The chain gives 1.99 to 3.83 ns (run C4), and the wake deck
     (``make wake``, the chain's circuit at the searched code, 0.1 ns short of
-    the chain at ss_hot) 1.99 to 3.70 ns with the drain-switched tail (run
-    W2). At ss_hot the tail current is back 0.55 ns after release, through the
+    the chain at ss_hot) 3.74 ns at ss_hot with the steered tail (run W1) and
+    1.99 to 3.70 ns with the drain-switched one (run W2). The attempts below
+    were made on the drain-switched tail. At ss_hot the tail current is back 0.55 ns after release, through the
     pd buffer and the enable gates, overshoots by 14% and is within 2% by
     about 1.3 ns. But with no swing the emitter node sits 64 mV lower, so the
     tail passes 3.9% less current through its 1.2 kohm output resistance

@@ -9,8 +9,9 @@ at the port) matches that node to 50 ohm. At enable, a SystemVerilog search
 sets the VCO's tail DAC to the lowest code whose amplitude clears a
 peak-detector threshold, plus one code, so the VCO's pair runs at the least
 current that still gives the doubler its drive and the oscillator its
-start-up margin at every corner. The tail's unused units are switched off at
-the drain, so the tail current follows the code.
+start-up margin at every corner. The tail steers its unused units into a
+dump, so the supply current does not yet fall with the code (listed in
+`signoff/pending`).
 
 Every block is a hand-written SPICE subcircuit on the kit's devices, and every
 coil is a lumped model with Q 10. The driver-and-doubler core (kaods_core) is
@@ -257,4 +258,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | TS1 | `signoff sim signoff/kaods.toml tail_step --corner C --samples 0 -j 1` at every corner | 5771b90 | the drain-switched tail: settle_ns 1.206, 1.305, 1.481 and 1.046 at tt, ss_cold, ss_hot and ff_cold, line steps 33 to 65 mV |
 | TS2 | the same at tt and ss_hot | dd744a5 | the steered tail: 1.338 and 1.685 ns, as in C4 |
 | V1 | `signoff sim signoff/kaods.toml vco --corner tt --samples 0 -j 1` | 5771b90 | every vco row at tt held with the drain-switched tail (code-0 start 1.370 ns, full scale 0.9572 V, code step 6.001%, tune range 6.373%) |
-| W1 to W8 | `python3 benches/wake.py CORNER [--trial benches/wake_trials/X.patch]` (`make wake` runs every corner), whole circuit at the searched code, extracted core | 450bdd2 and 0061aea | wake and restart after power-down: the steered tail (W1), the drain-switched tail (W2) and the attempts in doc/failures.rst (W3 to W8) |
+| W1 to W8 | `python3 benches/wake.py CORNER [--trial benches/wake_trials/X.patch]` (`make wake` runs every corner with the cell as it stands), whole circuit at the searched code, extracted core | 0061aea, where the trials of W3 to W8 sit on the drain-switched cell; that cell alone is benches/wake_trials/drain_switched.patch | wake and restart after power-down: the steered tail (W1, 3.74 ns at ss_hot), the drain-switched tail (W2) and the attempts in doc/failures.rst (W3 to W8) |
+| H4 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at every corner | 5771b90 merged with 9f31582 | the chain with the drain-switched tail and the skewed comparator: every chain row held (pdc 19.42 mW at tt, wake 2.75 to 3.63 ns at ss_cold and ss_hot) |
+| C6 | `.ci/run` on a clean clone, HOME empty | 330a86d | with the drain-switched tail: the model bench lost a tuning run at ss_hot (operating point after a reset) and at ff_cold (time step at a band switch), so model_match had no value there; every other row as in C5 but cmp_decision 455.4 ps; 3421 s wall |
+| Z1 | C6's two failed tuning decks run alone by hand, with the drain-switched and with the steered tail | 330a86d | the drain-switched tail fails both again, the steered one runs through both |
