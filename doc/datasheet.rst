@@ -368,17 +368,17 @@ that corner is named.
    * - Comparator offset
      - sigma of 30 mismatch samples, 1.08 V, -20 C
      -
-     - 2.68
+     - 2.69
      -
      - mV
-     - threshold bench, schematic, C3
+     - threshold bench, schematic, C7
    * - Comparator decision
      - falling clock to q, common mode 0.3 and 0.5 V, ss_cold only
      -
      -
-     - 461.9
+     - 455.4
      - ps
-     - comparator bench, schematic, C3
+     - comparator bench, schematic, C7
    * - Output power, model against the whole circuit
      - model's prediction against one whole-circuit run
      - 0.22 (tt)
@@ -664,6 +664,9 @@ Runs
      - Source
    * - C3
      - ``.ci/run`` on a clean clone (``make test``, both sign-off configurations at the four corners)
+     - schematic blocks, extracted core, and the logic in Icarus
+   * - C7
+     - ``.ci/run`` on a clean clone, with the comparator's latch skewed for the fast, hot crossing; every other figure above equals C3's to the digits shown
      - schematic blocks, extracted core, and the logic in Icarus
    * - D1
      - ``signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1``

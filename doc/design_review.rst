@@ -46,7 +46,7 @@ core.
      - PMOS-input comparator (its PMOS cross-coupled pair left out, see the
        failure notes); detector common mode 0.31 to 0.42 V over the corners
      - chain at ss_cold (code 11, no fail, 0.525 V, run C1); comparator deck
-       at common modes 0.3 and 0.5 V (461.9 ps at ss_cold, still open)
+       at common modes 0.3 and 0.5 V (455.4 ps at ss_cold in run C7, still open)
    * - R4
      - with all tank losses Rp is about 450 ohm, code 15 gives 0.44 to 0.50 V
        and no code clears at ss_hot

@@ -369,10 +369,13 @@ Chain and model CPU (unmet, three attempts)
     time, gave 42 s (run R4). None of them is outside the spread that the
     machine's load gives. What is left is simulated time, which the rows need,
     and a longer step, which moves the frequency readings (see "Band edges
-    against half the step"). CI's wall time did gain from the model bench
-    running three ngspice at once. With one at a time, the tail-bit fault's
-    rerun at typical took 628 s after the sign-off runs (run C4), and with
-    three the bench takes 291 s at typical (run M4).
+    against half the step"). Running three of the model bench's ngspice at
+    once cut the tail-bit fault's rerun at typical, after the sign-off runs,
+    from 628 s (run C4) to 315 s (run C7), but the extra runs shared the cores
+    with the chains, whose wall time grew from 2065 to 2391 s at ff_cold, and
+    CI took 3116 s against 3050 s (runs C5 and C7). The machine is busy for
+    the whole sign-off run (19617 s of CPU on 8 cores in C7), so the wall time
+    follows the total CPU.
 
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the

@@ -41,8 +41,8 @@ loads, including kaods_core_bias, which keeps the core's DC bias.
 
 The table holds every row of the specification's locks and of the project's
 own budgets, as the worst value at each corner, from the clean-clone CI run
-C4 (the table of runs is at the end). It was written by `python3 -m
-kaods.results C4 build/signoff/kaods/spec/values.csv
+C7 (the table of runs is at the end). It was written by `python3 -m
+kaods.results C7 build/signoff/kaods/spec/values.csv
 build/signoff/kaods_core/spec/values.csv`. The Source column says whether a
 row's figure comes from the schematic, from a bench that simulates the
 extracted core (with the rest of its circuit as schematic), from the Python
@@ -52,45 +52,45 @@ and thr_n = 0.95 V. Every row still missed is listed in `signoff/pending`.
 
 | Row | Configuration | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|---|
-| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C4 |
-| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C4 |
-| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C4 |
-| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C4 |
-| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C4 |
-| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C4 |
-| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C4 |
-| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06326 | -1.717 | 2.217 | extracted core, rest schematic, C4 |
-| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C4 |
-| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C4 |
-| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C4 |
-| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C4 |
-| model_match | kaods | <= 1.5 | dB | 0.2218 | 0.4124 | 0.4255 | 0.4356 | model against a whole-circuit run, extracted core, rest schematic, C4 |
-| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C4 |
-| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C4 |
-| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C4 |
-| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C4 |
-| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C4 |
-| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C4 |
-| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C4 |
-| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C4 |
-| vco_start_code0 | kaods | <= 3 | ns | 1.37 | 1.411 | 2.207 | 1.216 | extracted core, rest schematic, C4 |
-| vco_full_scale | kaods | >= 0.7 | V | 0.9574 | 0.7222 | 0.7412 | 1.154 | extracted core, rest schematic, C4 |
-| vco_code_step | kaods | <= 8 | % | 6.007 | 5.974 | 7.364 | 5.625 | extracted core, rest schematic, C4 |
-| vco_tune_range | kaods | >= 5 | % | 6.377 | 6.587 | 6.167 | 6.006 | extracted core, rest schematic, C4 |
-| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C4 |
-| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C4 |
-| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C4 |
-| det_trip_mc | kaods | >= 216, <= 264 | mV | 229 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C4 |
-| cmp_offset_mc | kaods | <= 3 | mV | 2.681 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C4 |
-| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C4 |
-| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C4 |
-| cmp_decision | kaods | <= 300 | ps |  | 461.9 |  |  | schematic, C4 |
-| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C4 |
-| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C4 |
-| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C4 |
-| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C4 |
-| model_code_order | kaods | >= 5 | mV | 25.04 |  |  |  | model against a whole-circuit run, extracted core, rest schematic, C4 |
-| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C4 |
+| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C7 |
+| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C7 |
+| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C7 |
+| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C7 |
+| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C7 |
+| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C7 |
+| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C7 |
+| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06328 | -1.717 | 2.218 | extracted core, rest schematic, C7 |
+| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C7 |
+| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C7 |
+| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C7 |
+| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C7 |
+| model_match | kaods | <= 1.5 | dB | 0.2218 | 0.4124 | 0.4256 | 0.4388 | model fitted to block runs, extracted core, rest schematic, C7 |
+| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C7 |
+| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C7 |
+| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C7 |
+| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C7 |
+| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C7 |
+| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C7 |
+| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C7 |
+| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C7 |
+| vco_start_code0 | kaods | <= 3 | ns | 1.37 | 1.411 | 2.207 | 1.216 | extracted core, rest schematic, C7 |
+| vco_full_scale | kaods | >= 0.7 | V | 0.9574 | 0.7222 | 0.7412 | 1.154 | extracted core, rest schematic, C7 |
+| vco_code_step | kaods | <= 8 | % | 6.009 | 5.974 | 7.364 | 5.634 | extracted core, rest schematic, C7 |
+| vco_tune_range | kaods | >= 5 | % | 6.377 | 6.587 | 6.167 | 6.006 | extracted core, rest schematic, C7 |
+| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C7 |
+| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C7 |
+| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C7 |
+| det_trip_mc | kaods | >= 216, <= 264 | mV | 228.9 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C7 |
+| cmp_offset_mc | kaods | <= 3 | mV | 2.689 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C7 |
+| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C7 |
+| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C7 |
+| cmp_decision | kaods | <= 300 | ps |  | 455.4 |  |  | schematic, C7 |
+| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C7 |
+| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C7 |
+| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C7 |
+| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C7 |
+| model_code_order | kaods | >= 5 | mV | 25.04 |  |  |  | model fitted to block runs, extracted core, rest schematic, C7 |
+| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C7 |
 
 The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
@@ -98,8 +98,9 @@ chosen band in 0.1 V steps. Because the VCO runs faster at code 15's larger
 swing, a first search at that tune finds the code, two points at that code set
 the tune for 24.125 GHz, and the search then runs there. Step 3 holds the
 searched code for the start-up and the band edges. Its other figures in run
-C3, with the extracted core (run C4, with the restructured search logic, gave
-the same figures):
+C3, with the extracted core (runs C4, with the restructured search logic, and
+C7, with the skewed comparator latch, gave the same figures to the digits
+shown):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -245,7 +246,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | FL14 | the same (`make flow`) | eccddc7 | every output a select between registers: no violations, slack +0.020 ns slow and +0.114 ns fast, 160 cells after synthesis; the same figures twice at 172cc99, once with HOME empty |
 | G4 | `signoff sim signoff/kaods.toml logic --samples 0 -j 1` | eccddc7 | cocotb bench around the model (table of run M3): no failure in 104 searches; unknown outputs 0, search time 41.99 ns in Icarus |
 | SC5 | `signoff sim signoff/kaods.toml search --corner tt --samples 0 -j 1` | eccddc7 | the d_cosim search bench at tt with the final logic: errors 0 |
-| C4 | `.ci/run` on a clean clone, HOME empty | e2a1a56 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught; 2925 s wall in all, the models configuration 2907 s wall and 17058 s CPU, the chain 1474 to 1974 s a corner, then 628 s of faults |
+| C4 | `.ci/run` on a clean clone, HOME empty | e2a1a56 | the results table until C7; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught; 2925 s wall in all, the models configuration 2907 s wall and 17058 s CPU, the chain 1474 to 1974 s a corner, then 628 s of faults |
 | C5 | `.ci/run` on a clean clone, HOME empty | dd744a5 | the same verdicts and figures as C4; 3050 s wall in all, the chain 1564 to 2058 s a corner, then 648 s of faults; its chain folders hold the decks of B3 and R1 |
 | B3 | `make band-convergence EDGE_RUN=` C5's chain folder at tt | ed97e32 (circuits as at dd744a5) | the edge runs at the searched code alone to 5.5 ns at 0.5, 0.25, 0.125 and 0.0625 ps: each halving moves the edges 4.1, 5.3 and 4.5 MHz at vtune 0.2 V and 3.3, 3.9 and 2.8 MHz at 0.9 V |
 | R1 | C5's chain search deck at ff_cold, run alone by hand with reltol 1e-3 and again as it stands | dd744a5 | pout 0.99 and 2.61 dBm against 2.22 in C5's session; 633 and 722 s |
@@ -262,3 +263,4 @@ run simulates the drawn core it says so; every other block is a schematic.
 | H4 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at every corner | 5771b90 merged with 9f31582 | the chain with the drain-switched tail and the skewed comparator: every chain row held (pdc 19.42 mW at tt, wake 2.75 to 3.63 ns at ss_cold and ss_hot) |
 | C6 | `.ci/run` on a clean clone, HOME empty | 330a86d | with the drain-switched tail: the model bench lost a tuning run at ss_hot (operating point after a reset) and at ff_cold (time step at a band switch), so model_match had no value there; every other row as in C5 but cmp_decision 455.4 ps; 3421 s wall |
 | Z1 | C6's two failed tuning decks run alone by hand, with the drain-switched and with the steered tail | 330a86d | the drain-switched tail fails both again, the steered one runs through both |
+| C7 | `.ci/run` on a clean clone, HOME empty | 7d4c967 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, 455.4 ps, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 315 s; 3116 s wall in all, the models configuration 3092 s wall and 19617 s CPU, the chain 1711 to 2137 s of CPU and 1960 to 2391 s of wall a corner; every other figure equal to C5's to four digits |
