@@ -48,8 +48,8 @@ def edge_lines(script, tune):
     stop = re.match(r"tran \$&band_step (\S+) 0 \$&band_step$", runs[0])
     if not stop or abs(float(stop.group(1)) - chain.EDGE_STOP) > 1e-15:
         raise ConvergenceError(f"{name}: unexpected tran line '{runs[0]}'")
-    return [line.replace(runs[0], f"tran $&band_step {STOP:.6g} 0 $&band_step") if line == runs[0] else line
-            for line in lines]
+    longer = f"tran $&band_step {STOP:.6g} 0 $&band_step"
+    return [longer if line == runs[0] else line for line in lines]
 
 
 def deck(circuit, lines, step):
