@@ -1,5 +1,6 @@
-"""Model bench: block runs at one corner, the model fitted to them, and one
-whole-circuit run at the model's band, Vtune and code to hold it against.
+"""Model bench: block runs at one corner, the model fitted to them, one
+whole-circuit run at the model's band, Vtune and code to hold it against, and
+the VCO's start-up at code 0.
 
 Every run is the chain deck's circuit with the code held through the kit
 buffers (benches/chain_steps.py makes it), so each block sees its own loads,
@@ -68,6 +69,15 @@ AMP_DOWN_CODE = 7
 AMP_UP_AT = AMP_DOWN_AT + 4.0 * NS
 AMP_STOP = AMP_UP_AT + 2.0 * NS
 AMP_VECTORS = "v(tp) v(tn) v(xtop.vdet) v(xtop.vrep) v(dec)"
+
+# Start-up: code 0 from the 1 mV kick at the amplitude runs' band and tune,
+# where the search starts. The final amplitude is read over the last 0.75 ns,
+# and the run is long enough that a start-up of 3 ns would have settled by then.
+START_RUN = "model_start"
+START_STOP = 6.0 * NS
+START_WINDOW = 0.75 * NS
+# a tank that has not started holds little more than the kick's 1 mV
+START_LEAST = 0.1
 
 # Conversion: the core bench's circuit, its drive moved from level to level
 # over a whole number of cycles. The stand-in tank rings for about 2 ns after
@@ -232,6 +242,12 @@ def amp_deck(half, band, tune, env, vdd):
                 env)
 
 
+def start_deck(band, tune, env, vdd):
+    control = halted(chain_steps.run_lines(START_RUN, chain.point_sources(band, tune, vdd), "first_step", START_STOP,
+                                           TANK_VECTORS, first=True), START_STOP)
+    return deck(f"start-up at code 0, band {band}", whole_circuit(0, env), control, env)
+
+
 def drive_ends():
     cycles = [DRIVE_FIRST_CYCLES + k * DRIVE_CYCLES for k in range(len(DRIVE_SOURCE))]
     return [n / F_DRIVE for n in cycles]
@@ -352,6 +368,16 @@ def read_amplitude(folder, vdd):
     return amps, freqs, levels, decisions, delay, tau
 
 
+def read_startup(folder):
+    """Time from the kick to 90% of the final amplitude, and that amplitude."""
+    run = raw.read(folder / f"{START_RUN}.raw")
+    check_span(run, START_STOP, "start-up run")
+    final = measure.peak_amplitude(run.time, tank(run), START_STOP - START_WINDOW, START_STOP)
+    if final < START_LEAST:
+        raise BenchError(f"the VCO has not started at code 0: {final * 1e3:.3g} mV at the end of the start-up run")
+    return measure.startup_time(run.time, tank(run), chain.KICK_AT, final), final
+
+
 def read_conversion(folder):
     run = raw.read(folder / "model_core.raw")
     ends = drive_ends()
@@ -399,6 +425,7 @@ def main():
     band, tune = model.code15_point(curves)
     jobs = {amp_run(half): amp_deck(half, band, tune, env, vdd) for half in range(len(AMP_HALVES))}
     jobs["model_core"] = core_deck(env)
+    jobs[START_RUN] = start_deck(band, tune, env, vdd)
     run_all(jobs, folder)
 
     # the model
@@ -410,6 +437,7 @@ def main():
     # the slope where the search lands, printed for the record
     hz_per_volt = model.fit_swing_shift(amps[:8], freqs[:8])
     conversion = read_conversion(folder)
+    startup, startup_final = read_startup(folder)
     whole = model.Model(curves, tail, trip, freqs, conversion)
     prediction = whole.predict()
     sweep = whole.band_sweep(prediction)
@@ -441,6 +469,10 @@ def main():
         "amp_reference_v": reference,
         "amp_band": band,
         "amp_vtune_v": tune,
+        "amp_step_max_pct": tail.largest_step() * 100,
+        "tune_range_min_pct": min(curves.tuning_range(each) for each in range(chain.BANDS)) * 100,
+        "startup_code0_ns": startup / NS,
+        "startup_code0_final_v": startup_final,
     }
 
     record = {

@@ -109,6 +109,11 @@ class TuningCurves:
     def vtune_for(self, band, target, shift=0.0):
         return tune_for(self.vtune, self.f_out[band] + shift, target=target, limits=TUNE_RANGE)
 
+    def tuning_range(self, band):
+        """Span of the band's whole curve, as a fraction of its middle."""
+        low, high = self.f_out[band].min(), self.f_out[band].max()
+        return float((high - low) / ((high + low) / 2))
+
 
 def best_band(curves, shift=0.0, target=TARGET):
     """Band whose curve holds the target with the most margin on both sides."""
@@ -155,6 +160,10 @@ class TailAmplitude:
     def smallest_step(self):
         """Smallest change of amplitude between neighbouring codes (negative where it falls)."""
         return float(np.min(np.diff(self.amp_v)))
+
+    def largest_step(self):
+        """Largest change of amplitude between neighbouring codes, as a fraction of the lower code's."""
+        return float(np.max(np.abs(np.diff(self.amp_v)) / self.amp_v[:-1]))
 
 
 def detector_trip(amps, overdrive, reach=0.15):

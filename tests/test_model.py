@@ -41,6 +41,18 @@ def test_margin_of_a_band():
     assert curves.margin(0, shift=100e6) / 1e6 == pytest.approx(125)
 
 
+def test_tuning_range_spans_the_whole_curve():
+    curves = curves_with([24.125e9] * 8)
+    # 700 MHz about 24.125 GHz
+    assert curves.tuning_range(3) == pytest.approx(0.7e9 / 24.125e9)
+    # a curve that turns back inside the range is read end to end of its span
+    f_out = np.tile(np.linspace(25e9, 23e9, len(VTUNE)), (8, 1))
+    f_out[5, 0] = 24.9e9
+    f_out[5, 1] = 25.2e9
+    turned = model.TuningCurves(VTUNE, f_out, np.ones(f_out.shape))
+    assert turned.tuning_range(5) == pytest.approx(2.2e9 / 24.1e9)
+
+
 def test_garbled_curves_fail():
     f_out = np.full((8, len(VTUNE)), 24e9)
     f_out[2, 4] = np.nan
@@ -89,6 +101,14 @@ def test_smallest_step_sees_a_falling_code():
     # bit 3 at weight 4: code 8 lands at code 4's amplitude
     slipped = np.concatenate((amps[:8], amps[4:12]))
     assert model.TailAmplitude(slipped, 1.0).smallest_step() == pytest.approx(-0.15)
+
+
+def test_largest_step_against_the_lower_code():
+    amps = np.linspace(0.3, 1.05, 16)
+    assert model.TailAmplitude(amps, 1.0).largest_step() == pytest.approx(0.05 / 0.3)
+    # a fall counts as much as a rise
+    slipped = np.concatenate((amps[:8], amps[4:12]))
+    assert model.TailAmplitude(slipped, 1.0).largest_step() == pytest.approx(0.15 / amps[7])
 
 
 def test_garbled_tail_fails():

@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "benches"))
 import model as bench  # noqa: E402
+from kaods import chain, raw  # noqa: E402
 
 ENV = {"SIGNOFF_HEADER": "header.spice", "SIGNOFF_NETLIST": "cells.spice", "PDK_ROOT": "/kit"}
 VDD = 1.2
@@ -91,3 +92,43 @@ def test_runs_are_halted_before_the_end_of_their_analysis():
     assert lines == ["save v(tp) v(halt)", "stop when v(halt) > 6.8e-09", "tran $&first_step 6.82e-09 0 $&first_step",
                      "write run.raw v(tp)", "delete all"]
     assert "Bhalt halt 0 v = time" in bench.core_deck(ENV)
+
+
+def test_start_deck_holds_code_0_and_kicks_by_1_mv():
+    text = bench.start_deck(3, 0.55, ENV, VDD)
+    assert len(re.findall(r"^Vhold\d \S+ \S+ \{vdd\*0\}$", text, re.M)) == 4
+    kick = re.search(r"^alter @ikick\[pwl\] = \[ (.*) \]$", text, re.M).group(1).split()
+    assert max(float(value) for value in kick[1::2]) == pytest.approx(chain.KICK_CURRENT)
+    assert re.search(r"^alter @vtune\[pwl\] = \[ 0 0.55 1 0.55 \]$", text, re.M)
+    assert f"stop when v(halt) > {bench.START_STOP:.9g}" in text
+    assert f"write {bench.START_RUN}.raw" in text
+
+
+def test_startup_read_from_the_kick_to_90_percent_of_the_final_amplitude(monkeypatch, tmp_path):
+    t = np.arange(0, bench.START_STOP + 1e-12, 1e-12)
+    # 12 GHz tank growing from the kick with a 0.2 ns time constant up to 0.5 V
+    envelope = np.clip(1e-3 * np.exp(np.maximum(t - chain.KICK_AT, 0) / 0.2e-9), 0, 0.5)
+    diff = envelope * np.sin(2 * np.pi * 12e9 * t)
+    run = raw.Raw({"time": t, "v(tp)": diff / 2, "v(tn)": -diff / 2})
+    monkeypatch.setattr(bench.raw, "read", lambda path: run)
+    startup, final = bench.read_startup(tmp_path)
+    assert final == pytest.approx(0.5, rel=1e-3)
+    assert startup == pytest.approx(0.2e-9 * np.log(450), abs=45e-12)
+
+
+def test_short_startup_run_fails(monkeypatch, tmp_path):
+    t = np.arange(0, bench.START_STOP / 2, 1e-12)
+    run = raw.Raw({"time": t, "v(tp)": np.sin(2 * np.pi * 12e9 * t), "v(tn)": 0 * t})
+    monkeypatch.setattr(bench.raw, "read", lambda path: run)
+    with pytest.raises(bench.BenchError, match="start-up run ends"):
+        bench.read_startup(tmp_path)
+
+
+def test_tank_that_never_starts_fails(monkeypatch, tmp_path):
+    t = np.arange(0, bench.START_STOP + 1e-12, 1e-12)
+    # the kick rings down: 90% of what is left at the end lies right after the kick
+    diff = 1e-3 * np.exp(-np.maximum(t - chain.KICK_AT, 0) / 1e-9) * np.sin(2 * np.pi * 12e9 * t)
+    run = raw.Raw({"time": t, "v(tp)": diff / 2, "v(tn)": -diff / 2})
+    monkeypatch.setattr(bench.raw, "read", lambda path: run)
+    with pytest.raises(bench.BenchError, match="has not started"):
+        bench.read_startup(tmp_path)
