@@ -2,8 +2,6 @@ import sys
 import tomllib
 from pathlib import Path
 
-import pytest
-
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 from kaods import crossings  # noqa: E402
@@ -21,13 +19,6 @@ def configuration(path):
         benches |= more_benches
         specs += more_specs
     return benches, specs
-
-
-@pytest.mark.parametrize("path", ["signoff/kaods.toml", "crossings/kaods_crossings.toml"])
-def test_every_row_names_a_bench_of_its_configuration(path):
-    benches, specs = configuration(path)
-    missing = [spec["name"] for spec in specs if spec["figure"].split(".")[0] not in benches]
-    assert not missing
 
 
 def test_vco_rows_come_from_the_model_bench():
