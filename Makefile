@@ -43,24 +43,18 @@ sizing:
 	$(PYTHON) -m kaods.sizing
 
 # the tests: own pytest cases, then the whole sign-off of both configurations
-# side by side, with the wall and CPU time of each and of every chain corner
+# side by side, with the wall and CPU time of each and of every run
 TIME := /usr/bin/time -f "%C: wall %e s, cpu %U s user and %S s system"
 test: build
-	$(PYTHON) -m pytest -q tests
 	mkdir -p build/ci
+	$(TIME) -o build/ci/pytest.time $(PYTHON) -m pytest -q tests
 	$(TIME) -o build/ci/kaods_core.time signoff run $(DRAWN) > build/ci/kaods_core.log 2>&1 & drawn=$$!; \
 	$(TIME) -o build/ci/kaods.time signoff run $(CONFIG); models=$$?; \
 	wait $$drawn; core=$$?; \
 	cat build/ci/kaods_core.log; \
 	cat build/ci/kaods.time build/ci/kaods_core.time; \
-	for run in build/signoff/kaods/spec/chain/*/; do \
-	    if test -f $$run/post.log; then \
-	        echo "chain $$(basename $$run): wall $$(( $$(stat -c %Y $$run/post.log) - $$(stat -c %Y $$run/run.sp) )) s, $$(grep -h '^chain: cpu' $$run/run.log || echo 'cpu not printed')"; \
-	    else \
-	        echo "chain $$(basename $$run): wall not known, the deck stopped before its post script"; \
-	    fi; \
-	done; \
-	test $$models -eq 0 && test $$core -eq 0
+	$(PYTHON) -m kaods.ci_time build/ci build/signoff/kaods build/signoff/kaods_core; times=$$?; \
+	test $$models -eq 0 && test $$core -eq 0 && test $$times -eq 0
 
 # the main job: the whole chain at typical, printing its figures
 chain: build

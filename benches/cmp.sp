@@ -65,5 +65,6 @@ write cmp.raw v(clk) v(q) v(inp) v(inn)
 * inputs at 0.5 V common mode, where the tail sits highest above the well.
 op
 write cmp_well.raw v(xdut.well) v(well_copy) i(vwell)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

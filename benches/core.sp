@@ -40,5 +40,6 @@ set num_threads=1
 save v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
 tran 0.5p 32n 0 1p
 write core.raw v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

@@ -40,5 +40,6 @@ set num_threads=1
 save v(tp) v(tn) v(vdet) v(vrep) v(q)
 tran 0.5p 17.9067n 0 1p
 write det.raw v(tp) v(tn) v(vdet) v(vrep) v(q)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

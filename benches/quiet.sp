@@ -41,5 +41,6 @@ set num_threads=1
 save v(idle_b) v(idle_out) v(ref_b) v(ref_out) v(kick_b) v(kick_out)
 tran 0.5p 10n 0 1p
 write quiet.raw v(idle_b) v(idle_out) v(ref_b) v(ref_out) v(kick_b) v(kick_out)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

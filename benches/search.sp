@@ -61,5 +61,6 @@ set num_threads=1
 save v(clk) v(en) v(done) v(fail) v(c0) v(c1) v(c2) v(c3) v(q) v(level) v(thr)
 tran 2p 112n 0 2p
 write search.raw v(clk) v(en) v(done) v(fail) v(c0) v(c1) v(c2) v(c3) v(q) v(level) v(thr)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

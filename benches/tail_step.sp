@@ -39,5 +39,6 @@ set num_threads=1
 save i(vmeas) v(tail) v(xtail.line)
 tran 1p 32n 0 2p
 write tail_step.raw i(vmeas) v(tail) v(xtail.line)
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end

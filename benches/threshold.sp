@@ -86,5 +86,6 @@ while trial < 9
   end
   let trial = trial + 1
 end
+shell python3 $ROOT/benches/run_time.py
 .endc
 .end
