@@ -54,8 +54,11 @@ Xbufo odec oq vcc 0 sg13g2_buf_1
 set num_threads=1
 
 * Both bisections share each trial. A trial runs from the operating point, and the
-* decision read is the one taken at 3.5 ns, after the detector has settled. It is read
-* at 4.45 ns because a decision on a fraction of a millivolt can take 500 ps.
+* decision read is the one taken at 3.5 ns, after the detector has settled. A decision
+* on a fraction of a millivolt can take 500 ps, and the output latch holds it once the
+* clock has risen at 4.0 ns, so the trial ends at 4.15 ns and reads it there.
+* Keep the 1 ps step: at 2 ps the offset copy's flips moved by up to two bisection
+* steps (runs TH1 and TH3).
 save v(tp) v(tn) v(vdet) v(vrep) v(q) v(oinp) v(oinn) v(oq)
 let amp_lo = 0.19
 let amp_hi = 0.31
@@ -68,7 +71,7 @@ while trial < 9
   alterparam amp = $&amp_mid
   alterparam offset_in = $&offset_mid
   reset
-  tran 0.5p 4.45n 0 1p
+  tran 0.5p 4.15n 0 1p
   set index = $&trial
   set trialfile = threshold_{$index}.raw
   write $trialfile v(tp) v(tn) v(vdet) v(vrep) v(q) v(oinp) v(oinn) v(oq)

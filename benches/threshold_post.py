@@ -16,7 +16,7 @@ TRIALS = 9
 # the offset copy's inputs are read just before that edge
 AMPLITUDE_WINDOW = (2.5 * NS, 3.5 * NS)
 QUIET_WINDOW = (3.44 * NS, 3.49 * NS)
-DECISION_AT = 4.44 * NS
+DECISION_AT = 4.14 * NS
 # A trial right at the flip can leave q between the rails. It is read at vdd/2 as the
 # deck's bisection read it, but more than two such trials mean a comparator that fails.
 UNDECIDED_MAX = 2
