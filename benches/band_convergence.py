@@ -19,6 +19,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "benches"))
+import chain_steps  # noqa: E402
 import model as model_bench  # noqa: E402
 from kaods import chain, measure, raw  # noqa: E402
 
@@ -33,18 +34,18 @@ class ConvergenceError(Exception):
 
 
 def edge_lines(script, tune):
-    """One edge run's lines from the chain's step-3 script, run to STOP."""
+    """One edge run's lines from its deck's control block, run to STOP."""
     name = chain.edge_run(tune)
     lines, inside = [], False
-    for line in script.splitlines():
+    for line in script:
         if line.startswith("* "):
             inside = line == f"* {name}"
             continue
-        if inside and line != "reset":
+        if inside and line not in ("reset", "set num_threads=1"):
             lines.append(line)
     runs = [line for line in lines if line.startswith("tran ")]
     if len(runs) != 1:
-        raise ConvergenceError(f"{name}: {len(runs)} tran lines in the chain's edge script")
+        raise ConvergenceError(f"{name}: {len(runs)} tran lines in the chain's edge deck")
     stop = re.match(r"tran \$&band_step (\S+) 0 \$&band_step$", runs[0])
     if not stop or abs(float(stop.group(1)) - chain.EDGE_STOP) > 1e-15:
         raise ConvergenceError(f"{name}: unexpected tran line '{runs[0]}'")
@@ -81,8 +82,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=2)
     args = parser.parse_args()
 
-    circuit = (args.chain_run / "chain_edges.cir").read_text()
-    script = (args.chain_run / "chain_edges.ctl").read_text()
+    decks = {tune: (args.chain_run / f"{chain.edge_run(tune)}.cir").read_text() for tune in chain.TUNE_RANGE}
     cells = (args.chain_run / "cells.spice").read_text()
     folders = {}
     for step in STEPS:
@@ -91,7 +91,9 @@ def main():
             folder.mkdir(parents=True, exist_ok=True)
             (folder / "cells.spice").write_text(cells)
             model_bench.spiceinit({"SIGNOFF_DIR": str(folder), "PDK_ROOT": os.environ["PDK_ROOT"]})
-            (folder / "run.sp").write_text(deck(circuit, edge_lines(script, tune), step))
+            circuit = "\n".join(chain_steps.circuit_lines(decks[tune]))
+            lines = edge_lines(chain_steps.control_lines(decks[tune]), tune)
+            (folder / "run.sp").write_text(deck(circuit, lines, step))
             folders[step, tune] = folder
 
     with ThreadPoolExecutor(args.jobs) as pool:

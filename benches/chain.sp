@@ -6,9 +6,19 @@ KAODS chain: whole circuit with the search logic in d_cosim
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 * time steps, trapezoidal throughout: gear reads a free-running tank's frequency low.
-* The first search only finds the code, so it runs at a longer step.
+* The band table and the first search only choose the band and the code, so they
+* run at longer steps. The tune curve and the points at the first search's code
+* set the search's tune, and stay at table_step. The model bench runs at
+* first_step and table_step.
 .param table_step=0.5p search_step=0.5p band_step=0.25p first_step=1p
-.csparam table_step={table_step} search_step={search_step} band_step={band_step} first_step={first_step} vdd_level={vdd}
+.param band_table_step=1p first_search_step=4p
+.csparam table_step={table_step} search_step={search_step} band_step={band_step} first_step={first_step}
+.csparam band_table_step={band_table_step} first_search_step={first_search_step} vdd_level={vdd}
+
+* 1 stops the deck after the choosing steps and the points at the first code,
+* for step trials; the post script then fails on the missing search
+.param choose_only=0
+.csparam choose_only={choose_only}
 
 * detector threshold pair
 .param thr_n=0.95 thr_peak=0.17
@@ -90,32 +100,30 @@ Rload rfout 0 50
 set num_threads=1
 
 * Each step's script writes its files only when it succeeds, and a file that
-* cannot be sourced stops ngspice with an error.
+* cannot be sourced stops ngspice with an error. Every run but the search is
+* an ngspice of its own, started by the step's script.
 
 * Step 1, band table: a copy of this circuit without the logic, code 15.
 * Every band at vtune 0.2 and 0.9 V, then the chosen band at each 0.1 V.
 shell python3 $ROOT/benches/chain_steps.py table $&vdd_level
-source chain_table.cir
 source chain_table.ctl
 shell python3 $ROOT/benches/chain_steps.py curve $&vdd_level
 source chain_curve.ctl
 
-* Step 2, a first search in an ngspice of its own to find the code, two points
-* at that code on the table's copy, then the search at the chosen band and the
-* tune for that code on this deck's own circuit. The newest circuit is number
-* 1, so this one is now number 2.
+* Step 2, a first search to find the code, two points at that code, then the
+* search at the chosen band and the tune for that code on this deck's own
+* circuit. Step 3, the start-up and the band edges, runs beside the search at
+* the first search's code, and again at the searched code if that differs.
 shell python3 $ROOT/benches/chain_steps.py first $&vdd_level
-source chain_shift.ctl
-shell python3 $ROOT/benches/chain_steps.py shift $&vdd_level
-source chain_shift_2.ctl
-shell python3 $ROOT/benches/chain_steps.py search $&vdd_level
-setcirc 2
-source chain_search.ctl
-
-* Step 3, start-up and band edges: a copy held at the searched code
-shell python3 $ROOT/benches/chain_steps.py edges $&vdd_level
-source chain_edges.cir
-source chain_edges.ctl
+source chain_first.ctl
+shell python3 $ROOT/benches/chain_steps.py points $&vdd_level
+source chain_points.ctl
+if $&choose_only = 0
+  shell python3 $ROOT/benches/chain_steps.py search $&vdd_level
+  source chain_search.ctl
+  shell python3 $ROOT/benches/chain_steps.py edges $&vdd_level
+  source chain_edges.ctl
+end
 shell python3 $ROOT/benches/chain_steps.py cpu $&vdd_level
 .endc
 .end

@@ -1,17 +1,24 @@
 """Circuits and control scripts for the chain deck's steps, run by the deck
 itself through ngspice's `shell` in the run folder.
 
-ngspice's Icarus co-simulation runs only once in a session, so the band table,
-the points at the first search's code and the start-up runs use copies of the
-deck's circuit without the logic, with the code held through the same standard
-cells, and the first search runs in an ngspice of its own. Every time and
-setting comes from kaods/chain.py, which the post script reads too.
+ngspice's Icarus co-simulation runs only once in a session, so every run but
+the search is an ngspice of its own, in a folder of its own under the run
+folder. The band table, the tune curve, the points at the first search's code
+and the start-up and edge runs use copies of the deck's circuit without the
+logic, with the code held through the same standard cells. The search runs in
+the deck's own session, with the start-up and edge runs beside it. Every time
+and setting comes from kaods/chain.py, which the post script reads too.
 """
 
+import fcntl
+import json
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from kaods import chain, measure, raw  # noqa: E402
@@ -23,6 +30,18 @@ SEARCH_VECTORS = ("v(tp) v(tn) v(rfout) i(vsup) v(vcc) v(en) v(done) v(fail) v(p
                   "v(code0) v(code1) v(code2) v(code3) v(tune_src) v(b0) v(b1) v(b2) "
                   "v(xtop.tail) v(xtop.vdet) v(xtop.vrep) "
                   "@q.xtop.xvco.xq1.qnpn13g2[ie] @q.xtop.xvco.xq2.qnpn13g2[ie]")
+
+# ngspice processes at once, never more than the CPUs this process may use
+WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
+
+# the start-up and edge runs beside the search: their lock, held while they
+# run, and their record
+BESIDE_LOCK = "chain_beside.lock"
+BESIDE_RECORD = "chain_beside.json"
+
+
+class StepError(Exception):
+    pass
 
 
 def circuit_lines(text):
@@ -41,6 +60,16 @@ def circuit_lines(text):
     if in_control:
         raise SystemExit("the deck's .control block is not closed")
     return lines
+
+
+def control_lines(text):
+    """The lines inside a deck's .control block."""
+    lines = text.splitlines()
+    starts = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".control")]
+    ends = [index for index, line in enumerate(lines) if line.strip().lower().startswith(".endc")]
+    if len(starts) != 1 or len(ends) != 1 or ends[0] < starts[0]:
+        raise SystemExit("the deck needs exactly one .control block")
+    return lines[starts[0] + 1:ends[0]]
 
 
 def held_code_circuit(text, code):
@@ -63,6 +92,12 @@ def held_code_circuit(text, code):
     if held != 4:
         raise SystemExit(f"found {held} of the 4 code hold sources in the deck")
     return "\n".join(lines) + "\n"
+
+
+def with_control(circuit, control):
+    """A circuit's lines, without its .end, closed by a control block."""
+    lines = [line for line in circuit.splitlines() if line.strip().lower() != ".end"]
+    return "\n".join(lines + [".control", "set num_threads=1"] + control + [".endc", ".end"]) + "\n"
 
 
 def logic_circuit(text, control):
@@ -102,9 +137,48 @@ def write_script(path, lines):
     write(path, "*ng_script\n" + "\n".join(lines) + "\n")
 
 
-def write_circuit(path, code):
+def deck_text():
     with open(DECK) as handle:
-        write(path, held_code_circuit(handle.read(), code))
+        return handle.read()
+
+
+def held_run(name, code, sources, step, stop, vectors=POINT_VECTORS):
+    """One run of the circuit held at `code`, as a deck of its own."""
+    control = run_lines(name, sources, step, stop, vectors, first=True)
+    return name, with_control(held_code_circuit(deck_text(), code), control)
+
+
+def simulate(name, text):
+    """One ngspice in a folder of its own; its deck, log and raw file are then
+    moved up into the run folder. The deck's relative files (cells, the
+    co-simulation's logic) are linked into that folder."""
+    work = os.path.abspath(name)
+    shutil.rmtree(work, ignore_errors=True)
+    os.mkdir(work)
+    for entry in os.listdir("."):
+        if entry == "cells.spice" or entry.startswith("cosim"):
+            os.symlink(os.path.abspath(entry), os.path.join(work, entry))
+    with open(os.path.join(work, f"{name}.cir"), "w") as handle:
+        handle.write(text)
+    with open(os.path.join(work, f"{name}.log"), "w") as log:
+        result = subprocess.run(["ngspice", "-b", f"{name}.cir"], cwd=work, stdout=log, stderr=subprocess.STDOUT)
+    for output in (f"{name}.cir", f"{name}.log", f"{name}.raw"):
+        if os.path.exists(os.path.join(work, output)):
+            os.replace(os.path.join(work, output), output)
+    shutil.rmtree(work)
+    if result.returncode != 0:
+        raise StepError(f"{name}: ngspice stopped with exit code {result.returncode}, see {name}.log")
+    return name
+
+
+def simulate_all(runs, workers=WORKERS):
+    """Every (name, deck) in `runs`, at most `workers` at once, longest first
+    as given. Every run ends before the first failure is raised."""
+    with ThreadPoolExecutor(max(1, workers)) as pool:
+        jobs = [pool.submit(simulate, name, text) for name, text in runs]
+    failures = [job.exception() for job in jobs if job.exception() is not None]
+    if failures:
+        raise failures[0]
 
 
 def read(name):
@@ -112,22 +186,19 @@ def read(name):
 
 
 def table(vdd):
-    write_circuit("chain_table.cir", chain.TABLE_CODE)
-    lines = []
-    for index, tune in enumerate(chain.TUNE_RANGE):
-        lines += run_lines(chain.table_run(tune), chain.table_sources(tune, vdd), "table_step",
-                           chain.TABLE_STOP, POINT_VECTORS, first=index == 0)
-    write_script("chain_table.ctl", lines)
+    runs = [held_run(chain.table_run(tune), chain.TABLE_CODE, chain.table_sources(tune, vdd), "band_table_step",
+                     chain.TABLE_STOP) for tune in chain.TUNE_RANGE]
+    simulate_all(runs)
+    write_script("chain_table.ctl", ["* band table: " + ", ".join(name for name, _ in runs)])
 
 
 def curve(vdd):
     band = chain.read_band(read, vdd)
-    print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin")
-    lines = []
-    for tune in chain.CURVE_TUNES:
-        lines += run_lines(chain.curve_run(tune), chain.point_sources(band, tune, vdd), "table_step",
-                           chain.POINT_STOP, POINT_VECTORS)
-    write_script("chain_curve.ctl", lines)
+    print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin", flush=True)
+    runs = [held_run(chain.curve_run(tune), chain.TABLE_CODE, chain.point_sources(band, tune, vdd), "table_step",
+                     chain.POINT_STOP) for tune in chain.CURVE_TUNES]
+    simulate_all(runs)
+    write_script("chain_curve.ctl", [f"* tune curve at band {band}: " + ", ".join(name for name, _ in runs)])
 
 
 def first(vdd):
@@ -135,58 +206,115 @@ def first(vdd):
     session, and the deck's own circuit keeps it for the search."""
     band = chain.read_band(read, vdd)
     _, tune = chain.read_tune(read, band, vdd)
-    print(f"chain: first search at band {band}, vtune {tune:.4f} V")
-    control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_step",
+    print(f"chain: first search at band {band}, vtune {tune:.4f} V", flush=True)
+    control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_search_step",
                         chain.FIRST_STOP, FIRST_VECTORS, first=True)
-    # the code alone is wanted here, and the looser tolerance takes 40% fewer steps
-    control[control.index("option method=trap")] = "option method=trap reltol=1e-3"
+    # The code alone is wanted here. At reltol 1e-3 the truncation error held the
+    # step near 1.7 ps, so a longer step limit took as long; at 1e-2 it holds.
+    control[control.index("option method=trap")] = "option method=trap reltol=1e-2"
     control.insert(-2, f"stop when v(done) > {chain.DONE_LEVEL * vdd:.6g}")
-    with open(DECK) as handle:
-        write("chain_first.cir", logic_circuit(handle.read(), control))
-    with open("chain_first.log", "w") as log:
-        result = subprocess.run(["ngspice", "-b", "chain_first.cir"], stdout=log, stderr=subprocess.STDOUT)
-    if result.returncode != 0:
-        raise SystemExit(f"chain first: ngspice stopped with exit code {result.returncode}, see chain_first.log")
+    simulate(chain.FIRST_RUN, logic_circuit(deck_text(), ["set num_threads=1"] + control))
     code = chain.first_code(read(chain.FIRST_RUN), vdd)
-    print(f"chain: the first search settles on code {code}")
-    write_script("chain_shift.ctl", run_lines(chain.SHIFT_RUNS[0], chain.point_sources(band, tune, vdd), "table_step",
-                                              chain.POINT_STOP, POINT_VECTORS, code=code, vdd=vdd))
+    print(f"chain: the first search settles on code {code}", flush=True)
+    write_script("chain_first.ctl", [f"* first search at band {band}: code {code}"])
 
 
-def shift(vdd):
+def points(vdd):
+    """Two points at the first search's code, one after the other: the second
+    point's tune comes from the first point's frequency."""
     band = chain.read_band(read, vdd)
     curve, tune = chain.read_tune(read, band, vdd)
+    code = chain.first_code(read(chain.FIRST_RUN), vdd)
+    simulate(*held_run(chain.SHIFT_RUNS[0], code, chain.point_sources(band, tune, vdd), "table_step",
+                       chain.POINT_STOP))
     code, moved, tune_second, _ = chain.read_first(read, band, curve, tune, vdd)
     print(f"chain: code {code} runs {moved / 1e6:.1f} MHz from code 15 at vtune {tune:.4f} V; "
-          f"second point at {tune_second:.4f} V")
-    write_script("chain_shift_2.ctl", run_lines(chain.SHIFT_RUNS[1], chain.point_sources(band, tune_second, vdd),
-                                                "table_step", chain.POINT_STOP, POINT_VECTORS, code=code, vdd=vdd))
+          f"second point at {tune_second:.4f} V", flush=True)
+    simulate(*held_run(chain.SHIFT_RUNS[1], code, chain.point_sources(band, tune_second, vdd), "table_step",
+                       chain.POINT_STOP))
+    write_script("chain_points.ctl", [f"* points at code {code}: " + ", ".join(chain.SHIFT_RUNS)])
+
+
+def edge_runs(band, tune, code, vdd):
+    """The start-up run at the search's tune and the two edge runs, longest first."""
+    runs = [held_run(chain.START_RUN, code, chain.point_sources(band, tune, vdd), "band_step", chain.STARTUP_STOP)]
+    runs += [held_run(chain.edge_run(end), code, chain.point_sources(band, end, vdd), "band_step", chain.EDGE_STOP)
+             for end in chain.TUNE_RANGE]
+    return runs
 
 
 def search(vdd):
+    """The search's script for the deck's own session, and the start-up and
+    edge runs at the first search's code started beside it. They hold a lock
+    until they end, and the edges step waits on it."""
     band, tune = chain.read_run_tune(read, vdd)
-    print(f"chain: search at band {band}, vtune {tune:.4f} V")
+    code = chain.first_code(read(chain.FIRST_RUN), vdd)
+    print(f"chain: search at band {band}, vtune {tune:.4f} V; start-up and band edges at code {code} beside it",
+          flush=True)
+    lock = os.open(BESIDE_LOCK, os.O_RDWR | os.O_CREAT)
+    if WORKERS > 1:
+        fcntl.flock(lock, fcntl.LOCK_EX)
+        subprocess.Popen([sys.executable, os.path.abspath(__file__), "beside", str(vdd)], pass_fds=(lock,))
+    else:
+        # one CPU: the edges step runs them after the search
+        write(BESIDE_RECORD, json.dumps({"code": None, "error": None, "cpu_s": 0.0}) + "\n")
+    os.close(lock)
     lines = run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
                       chain.SEARCH_STOP, SEARCH_VECTORS, first=True)
     write_script("chain_search.ctl", lines)
 
 
+def children_cpu():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def beside(vdd):
+    """The start-up and edge runs at the first search's code, one worker fewer
+    than WORKERS while the search runs. The record says which code they hold,
+    how they ended and the CPU time of their ngspice."""
+    record = {"code": None, "error": None, "cpu_s": 0.0}
+    try:
+        band, tune = chain.read_run_tune(read, vdd)
+        record["code"] = chain.first_code(read(chain.FIRST_RUN), vdd)
+        simulate_all(edge_runs(band, tune, record["code"], vdd), WORKERS - 1)
+    except (StepError, OSError, measure.MeasureError, raw.RawFileError) as error:
+        record["error"] = str(error)
+    record["cpu_s"] = children_cpu()
+    write(BESIDE_RECORD, json.dumps(record) + "\n")
+
+
 def edges(vdd):
+    """Waits for the runs beside the search, and runs the start-up and edges
+    again where the search kept another code than the first search."""
+    lock = os.open(BESIDE_LOCK, os.O_RDWR)
+    fcntl.flock(lock, fcntl.LOCK_EX)
+    os.close(lock)
+    if not os.path.exists(BESIDE_RECORD):
+        raise StepError("the start-up and edge runs beside the search left no record")
+    with open(BESIDE_RECORD) as handle:
+        record = json.load(handle)
+    if record["error"]:
+        raise StepError(f"beside the search: {record['error']}")
     band, tune = chain.read_run_tune(read, vdd)
     code = chain.searched_code(read(chain.SEARCH_RUN), vdd)
-    print(f"chain: start-up and band edges at code {code}")
-    write_circuit("chain_edges.cir", code)
-    lines = run_lines(chain.START_RUN, chain.point_sources(band, tune, vdd), "band_step",
-                      chain.STARTUP_STOP, POINT_VECTORS, first=True)
-    for tune_end in chain.TUNE_RANGE:
-        lines += run_lines(chain.edge_run(tune_end), chain.point_sources(band, tune_end, vdd), "band_step",
-                           chain.EDGE_STOP, POINT_VECTORS)
-    write_script("chain_edges.ctl", lines)
+    if code == record["code"]:
+        print(f"chain: the search kept code {code}, as the first search", flush=True)
+    elif record["code"] is None:
+        print(f"chain: start-up and band edges at code {code}", flush=True)
+        simulate_all(edge_runs(band, tune, code, vdd))
+    else:
+        print(f"chain: the search kept code {code} against the first search's {record['code']}: "
+              f"start-up and band edges again at code {code}", flush=True)
+        simulate_all(edge_runs(band, tune, code, vdd))
+    write_script("chain_edges.ctl", [f"* start-up and band edges at code {code}"])
 
 
 def cpu(vdd):
-    """CPU time of the deck's ngspice so far, the first search's included, from
-    /proc: the shell that ngspice starts for this script may sit between them."""
+    """CPU time of the deck's ngspice and of every ngspice it started, from
+    /proc: the shell that ngspice starts for this script may sit between them.
+    The runs beside the search end outside ngspice's children, so their
+    record adds them."""
     pid = os.getppid()
     for _ in range(3):
         with open(f"/proc/{pid}/comm") as handle:
@@ -199,21 +327,27 @@ def cpu(vdd):
     with open(f"/proc/{pid}/stat") as handle:
         fields = handle.read().rsplit(")", 1)[1].split()
     # utime, stime, cutime and cstime, fields 14 to 17 of stat
-    ticks = sum(int(field) for field in fields[11:15])
-    print(f"chain: cpu {ticks / os.sysconf('SC_CLK_TCK'):.0f} s in ngspice, the first search included")
+    seconds = sum(int(field) for field in fields[11:15]) / os.sysconf("SC_CLK_TCK")
+    beside_seconds = 0.0
+    if os.path.exists(BESIDE_RECORD):
+        with open(BESIDE_RECORD) as handle:
+            beside_seconds = json.load(handle)["cpu_s"]
+    print(f"chain: cpu {seconds + beside_seconds:.0f} s in ngspice, every run included "
+          f"({beside_seconds:.0f} s beside the search)")
 
 
-STEPS = {"table": table, "curve": curve, "first": first, "shift": shift, "search": search, "edges": edges,
-         "cpu": cpu}
+STEPS = {"table": table, "curve": curve, "first": first, "points": points, "search": search, "beside": beside,
+         "edges": edges, "cpu": cpu}
 
 # files each step writes for the deck, removed before it runs
 OUTPUTS = {
-    "table": ("chain_table.cir", "chain_table.ctl"),
+    "table": ("chain_table.ctl",),
     "curve": ("chain_curve.ctl",),
-    "first": ("chain_first.cir", "chain_shift.ctl"),
-    "shift": ("chain_shift_2.ctl",),
-    "search": ("chain_search.ctl",),
-    "edges": ("chain_edges.cir", "chain_edges.ctl"),
+    "first": ("chain_first.ctl",),
+    "points": ("chain_points.ctl",),
+    "search": ("chain_search.ctl", BESIDE_RECORD),
+    "beside": (),
+    "edges": ("chain_edges.ctl",),
     "cpu": (),
 }
 
@@ -229,7 +363,7 @@ def main():
         raise SystemExit(f"supply {vdd} V is not a corner's")
     try:
         STEPS[step](vdd)
-    except (measure.MeasureError, raw.RawFileError) as error:
+    except (StepError, OSError, measure.MeasureError, raw.RawFileError) as error:
         raise SystemExit(f"chain {step}: {error}")
 
 

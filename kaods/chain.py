@@ -473,7 +473,19 @@ def figures(read, vdd):
     attempt(lambda: check_in_band("search output", searched["f_out_ghz"] * 1e9))
     code = searched["code"]
 
-    # step 3: start-up and band edges at the searched code
+    # step 3: start-up and band edges at the searched code. They run beside the
+    # search at the first search's code, and again where the search kept another.
+    def held_code():
+        run = read(START_RUN)
+        return sum(logic_level(run, f"v(code{bit})", 0.0, vdd) << bit for bit in range(4))
+
+    held = attempt(held_code)
+    if held is None:
+        return found, problems
+    if held != code:
+        problems.append(f"the start-up and band edge runs hold code {held}, but the search kept code {code}")
+        return found, problems
+
     def start():
         run = read(START_RUN)
         check_span(run, STARTUP_STOP, "start-up run")

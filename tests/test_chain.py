@@ -321,6 +321,19 @@ def test_edges_short_of_the_band_fail():
     assert any("no longer covers" in problem for problem in problems)
 
 
+def test_edges_at_another_code_than_the_search_are_refused():
+    # the start-up and edge runs beside the search hold the first search's code 7,
+    # and the search kept code 8
+    runs = synthetic_runs()
+    runs[chain.START_RUN] = point_raw(5, TUNE_RUN, 7, chain.STARTUP_STOP, -0.02)
+    for tune in chain.TUNE_RANGE:
+        runs[chain.edge_run(tune)] = point_raw(5, tune, 7, chain.EDGE_STOP, -0.02)
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert figures["code"] == 8
+    assert "band_margin_mhz" not in figures and "startup_ns" not in figures
+    assert problems == ["the start-up and band edge runs hold code 7, but the search kept code 8"]
+
+
 def test_search_at_the_wrong_tune_fails():
     runs = synthetic_runs()
     runs[chain.SEARCH_RUN].vectors["v(tune_src)"][:] = 0.6
