@@ -105,19 +105,19 @@ set num_threads=1
 
 * Step 1, band table: a copy of this circuit without the logic, code 15.
 * Every band at vtune 0.2 and 0.9 V, then the chosen band at each 0.1 V.
+* Step 2, a first search at that tune finds the code, and two points at that
+* code give the tune for the search. The first search starts as soon as the
+* curve's points around the target are in.
 shell python3 $ROOT/benches/chain_steps.py table $&vdd_level
 source chain_table.ctl
 shell python3 $ROOT/benches/chain_steps.py curve $&vdd_level
 source chain_curve.ctl
-
-* Step 2, a first search to find the code, two points at that code, then the
-* search at the chosen band and the tune for that code on this deck's own
-* circuit. Step 3, the start-up and the band edges, runs beside the search at
-* the first search's code, and again at the searched code if that differs.
-shell python3 $ROOT/benches/chain_steps.py first $&vdd_level
-source chain_first.ctl
 shell python3 $ROOT/benches/chain_steps.py points $&vdd_level
 source chain_points.ctl
+
+* The search at the chosen band and tune on this deck's own circuit. Step 3,
+* the start-up and the band edges, runs beside it at the first search's code,
+* and again at the searched code where that differs.
 if $&choose_only = 0
   shell python3 $ROOT/benches/chain_steps.py search $&vdd_level
   source chain_search.ctl

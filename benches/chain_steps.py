@@ -18,7 +18,7 @@ import resource
 import shutil
 import subprocess
 import sys
-from concurrent.futures import ThreadPoolExecutor
+from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
 from kaods import chain, measure, raw  # noqa: E402
@@ -192,31 +192,87 @@ def table(vdd):
     write_script("chain_table.ctl", ["* band table: " + ", ".join(name for name, _ in runs)])
 
 
-def curve(vdd):
-    band = chain.read_band(read, vdd)
-    print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin", flush=True)
-    runs = [held_run(chain.curve_run(tune), chain.TABLE_CODE, chain.point_sources(band, tune, vdd), "table_step",
-                     chain.POINT_STOP) for tune in chain.CURVE_TUNES]
-    simulate_all(runs)
-    write_script("chain_curve.ctl", [f"* tune curve at band {band}: " + ", ".join(name for name, _ in runs)])
+def curve_order(band, vdd):
+    """The curve's tunes, nearest first to the tune that the band table's two
+    ends give for the target."""
+    low, high = (frequencies[band] for frequencies in chain.read_table(read, vdd))
+    estimate = chain.tune_for(chain.TUNE_RANGE, [low, high])
+    return sorted(chain.CURVE_TUNES, key=lambda tune: abs(tune - estimate))
 
 
-def first(vdd):
-    """The first search, in an ngspice of its own: the co-simulation runs once a
-    session, and the deck's own circuit keeps it for the search."""
-    band = chain.read_band(read, vdd)
-    _, tune = chain.read_tune(read, band, vdd)
-    print(f"chain: first search at band {band}, vtune {tune:.4f} V", flush=True)
+def bracket_tune(found):
+    """The code-15 tune from the lowest two neighbouring curve points in
+    `found` ({tune: frequency}) that hold the target between them, computed as
+    on the whole curve, or None while no such pair is in."""
+    for low, high in zip(chain.CURVE_TUNES[:-1], chain.CURVE_TUNES[1:]):
+        if low in found and high in found:
+            a, b = found[low] - chain.TARGET, found[high] - chain.TARGET
+            if a * b < 0 or a == 0 or b == 0:
+                return chain.tune_for((low, high), (found[low], found[high]))
+    return None
+
+
+def first_run(band, tune, vdd):
     control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_search_step",
                         chain.FIRST_STOP, FIRST_VECTORS, first=True)
     # The code alone is wanted here. At reltol 1e-3 the truncation error held the
     # step near 1.7 ps, so a longer step limit took as long; at 1e-2 it holds.
     control[control.index("option method=trap")] = "option method=trap reltol=1e-2"
     control.insert(-2, f"stop when v(done) > {chain.DONE_LEVEL * vdd:.6g}")
-    simulate(chain.FIRST_RUN, logic_circuit(deck_text(), ["set num_threads=1"] + control))
+    return chain.FIRST_RUN, logic_circuit(deck_text(), ["set num_threads=1"] + control)
+
+
+def curve(vdd):
+    """The tune curve at code 15 and the first search at its tune, which needs
+    an ngspice of its own: the co-simulation runs once a session, and the
+    deck's own circuit keeps it for the search. The curve's points nearest the
+    band table's estimate run first, and the first search starts once two
+    neighbours hold the target between them. Its tune is checked against the
+    whole curve, and it runs again where that differs."""
+    band = chain.read_band(read, vdd)
+    print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin", flush=True)
+    waiting = [(tune, held_run(chain.curve_run(tune), chain.TABLE_CODE, chain.point_sources(band, tune, vdd),
+                                "table_step", chain.POINT_STOP)) for tune in curve_order(band, vdd)]
+    found, failures, running = {}, [], {}
+    first_tune = started = None
+    with ThreadPoolExecutor(WORKERS) as pool:
+        while True:
+            while len(running) < WORKERS and not failures:
+                if first_tune is not None and started is None:
+                    started = first_tune
+                    print(f"chain: first search at band {band}, vtune {started:.4f} V", flush=True)
+                    running[pool.submit(simulate, *first_run(band, started, vdd))] = None
+                elif waiting:
+                    tune, run = waiting.pop(0)
+                    running[pool.submit(simulate, *run)] = tune
+                else:
+                    break
+            if not running:
+                break
+            done, _ = wait(running, return_when=FIRST_COMPLETED)
+            for job in done:
+                tune = running.pop(job)
+                try:
+                    job.result()
+                    if tune is not None:
+                        found[tune] = chain.point_frequency(read(chain.curve_run(tune)), band, tune, vdd,
+                                                            chain.TABLE_CODE, f"tune curve at {tune} V")
+                except (StepError, measure.MeasureError, raw.RawFileError) as error:
+                    failures.append(error)
+            if first_tune is None:
+                first_tune = bracket_tune(found)
+    if failures:
+        raise failures[0]
+
+    _, tune = chain.read_tune(read, band, vdd)
+    if started != tune:
+        if started is not None:
+            print(f"chain: the whole curve gives vtune {tune:.4f} V, so the first search runs again", flush=True)
+        print(f"chain: first search at band {band}, vtune {tune:.4f} V", flush=True)
+        simulate(*first_run(band, tune, vdd))
     code = chain.first_code(read(chain.FIRST_RUN), vdd)
     print(f"chain: the first search settles on code {code}", flush=True)
-    write_script("chain_first.ctl", [f"* first search at band {band}: code {code}"])
+    write_script("chain_curve.ctl", [f"* tune curve at band {band}, first search at vtune {tune:.6g} V: code {code}"])
 
 
 def points(vdd):
@@ -336,14 +392,13 @@ def cpu(vdd):
           f"({beside_seconds:.0f} s beside the search)")
 
 
-STEPS = {"table": table, "curve": curve, "first": first, "points": points, "search": search, "beside": beside,
+STEPS = {"table": table, "curve": curve, "points": points, "search": search, "beside": beside,
          "edges": edges, "cpu": cpu}
 
 # files each step writes for the deck, removed before it runs
 OUTPUTS = {
     "table": ("chain_table.ctl",),
     "curve": ("chain_curve.ctl",),
-    "first": ("chain_first.ctl",),
     "points": ("chain_points.ctl",),
     "search": ("chain_search.ctl", BESIDE_RECORD),
     "beside": (),

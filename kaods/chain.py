@@ -394,7 +394,9 @@ def read_first(read, band, curve, tune, vdd):
     """The first search's code and its first point, at the code-15 tune.
     Returns the code, its shift from code 15 there, the tune of the second
     point that this shift gives, and the first point's frequency."""
-    code = first_code(read(FIRST_RUN), vdd)
+    run = read(FIRST_RUN)
+    check_settings(run, band, tune, vdd, TABLE_CODE, "first search", at=EN_AT)
+    code = first_code(run, vdd)
     f_first = point_frequency(read(SHIFT_RUNS[0]), band, tune, vdd, code, f"point at code {code}")
     shift, tune_second = shifted_tune(curve, tune, f_first)
     return code, shift, tune_second, f_first

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from kaods import chain
-from kaods.raw import Raw
+from kaods.raw import Raw, RawFileError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -284,6 +284,14 @@ def test_first_search_that_fails_is_refused():
     assert any("first search failed" in problem for problem in problems)
 
 
+def test_first_search_at_another_tune_is_refused():
+    runs = synthetic_runs()
+    runs[chain.FIRST_RUN].vectors["v(tune_src)"][:] = 0.6
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert "code_first" not in figures
+    assert any("first search ran at band 5, vtune 0.600 V" in problem for problem in problems)
+
+
 def test_point_at_the_wrong_code_fails():
     runs = synthetic_runs()
     runs[chain.SHIFT_RUNS[0]] = point_raw(5, 0.55, 15, chain.POINT_STOP)
@@ -370,3 +378,54 @@ def test_no_band_holds_in_the_run():
     assert figures["band7_ghz_at_0v9"] == pytest.approx(output_ghz(7, 0.9) + 5.0, abs=2e-3)
     assert "band_run" not in figures
     assert any("no band holds 24.125 GHz" in problem for problem in problems)
+
+
+# the curve step's order: the first search starts once the target is held
+# between two curve points, and runs again where the whole curve disagrees
+
+
+@pytest.fixture
+def curve_step(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import chain_steps
+
+    text = (ROOT / "benches/chain.sp").read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", "/kit")
+    (tmp_path / "run.sp").write_text(text)
+    monkeypatch.chdir(tmp_path)
+    runs = synthetic_runs()
+    made = {name: runs[name] for name in (chain.table_run(tune) for tune in chain.TUNE_RANGE)}
+    started = []
+
+    def simulate(name, deck):
+        started.append(name)
+        made[name] = runs[name]
+        return name
+
+    def read(name):
+        if name not in made:
+            raise RawFileError(f"{name}.raw: no such raw file")
+        return made[name]
+
+    monkeypatch.setattr(chain_steps, "simulate", simulate)
+    monkeypatch.setattr(chain_steps, "read", read)
+    return chain_steps, runs, started
+
+
+def test_first_search_starts_within_the_curve(curve_step):
+    steps, _, started = curve_step
+    steps.curve(VDD)
+    assert started.count(chain.FIRST_RUN) == 1
+    assert started.index(chain.FIRST_RUN) < len(started) - 1
+    assert sorted(name for name in started if name != chain.FIRST_RUN) == sorted(
+        chain.curve_run(tune) for tune in chain.CURVE_TUNES)
+    assert "code 8" in (Path.cwd() / "chain_curve.ctl").read_text()
+
+
+def test_first_search_runs_again_where_the_whole_curve_disagrees(curve_step):
+    steps, runs, started = curve_step
+    # the lowest point already lies below the target, so the whole curve's
+    # first bracket from the low end is 0.2 to 0.3 V, which comes in last
+    runs[chain.curve_run(0.2)] = point_raw(5, 0.2, 15, chain.POINT_STOP, -1.0)
+    steps.curve(VDD)
+    assert started.count(chain.FIRST_RUN) == 2
+    assert started[-1] == chain.FIRST_RUN

@@ -123,3 +123,23 @@ def test_edges_refuse_a_missing_record(run_folder):
     (run_folder / chain_steps.BESIDE_LOCK).write_text("")
     with pytest.raises(chain_steps.StepError, match="left no record"):
         chain_steps.edges(VDD)
+
+
+def test_bracket_tune_matches_the_whole_curve():
+    tunes = chain.CURVE_TUNES
+    curve = [24.95e9, 24.90e9, 24.82e9, 24.70e9, 24.50e9, 24.20e9, 23.70e9, 23.25e9]
+    whole = chain.tune_for(tunes, curve)
+    assert chain_steps.bracket_tune({0.7: curve[5], 0.8: curve[6]}) == whole
+    assert chain_steps.bracket_tune({0.6: curve[4], 0.7: curve[5], 0.8: curve[6]}) == whole
+    # neighbours that both lie above the target, or points that are not neighbours
+    assert chain_steps.bracket_tune({0.6: curve[4], 0.7: curve[5]}) is None
+    assert chain_steps.bracket_tune({0.6: curve[4], 0.8: curve[6]}) is None
+
+
+def test_curve_starts_nearest_the_table_estimate(monkeypatch):
+    # band 3 runs from 25.1 GHz at 0.2 V to 23.4 GHz at 0.9 V: a line puts 24.125 GHz at 0.6015 V
+    low = [26.0e9] * 3 + [25.1e9] + [23.0e9] * 4
+    high = [25.0e9] * 3 + [23.4e9] + [22.0e9] * 4
+    monkeypatch.setattr(chain, "read_table", lambda read, vdd: [low, high])
+    order = chain_steps.curve_order(3, VDD)
+    assert order[:3] == [0.6, 0.7, 0.5] and sorted(order) == list(chain.CURVE_TUNES)
