@@ -110,10 +110,8 @@ set num_threads=1
 * curve's points around the target are in.
 shell python3 $ROOT/benches/chain_steps.py table $&vdd_level
 source chain_table.ctl
-shell python3 $ROOT/benches/chain_steps.py curve $&vdd_level
-source chain_curve.ctl
-shell python3 $ROOT/benches/chain_steps.py points $&vdd_level
-source chain_points.ctl
+shell python3 $ROOT/benches/chain_steps.py tune $&vdd_level
+source chain_tune.ctl
 
 * The search at the chosen band and tune on this deck's own circuit. Step 3,
 * the start-up and the band edges, runs beside it at the first search's code,

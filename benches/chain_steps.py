@@ -222,73 +222,95 @@ def first_run(band, tune, vdd):
     return chain.FIRST_RUN, logic_circuit(deck_text(), ["set num_threads=1"] + control)
 
 
-def curve(vdd):
-    """The tune curve at code 15 and the first search at its tune, which needs
-    an ngspice of its own: the co-simulation runs once a session, and the
-    deck's own circuit keeps it for the search. The curve's points nearest the
-    band table's estimate run first, and the first search starts once two
-    neighbours hold the target between them. Its tune is checked against the
-    whole curve, and it runs again where that differs."""
+def point_run(index, band, tune, code, vdd):
+    return held_run(chain.SHIFT_RUNS[index], code, chain.point_sources(band, tune, vdd), "table_step",
+                    chain.POINT_STOP)
+
+
+def tuning(vdd):
+    """The tune curve at code 15, the first search at the tune that it gives,
+    and two points at the first search's code, each an ngspice of its own. The
+    first search needs one because the co-simulation runs once a session and
+    the deck's own circuit keeps it for the search.
+
+    The curve's points nearest the band table's estimate run first. Once two
+    neighbours hold the target between them, the first search starts at the
+    tune that they give, ahead of the other points, and the first point at
+    its code follows it. The second point needs the whole curve. Where the
+    whole curve gives another tune, the first search and the points run
+    again at that tune."""
     band = chain.read_band(read, vdd)
     print(f"chain: band {band} holds {chain.TARGET / 1e9:.3f} GHz with the most margin", flush=True)
     waiting = [(tune, held_run(chain.curve_run(tune), chain.TABLE_CODE, chain.point_sources(band, tune, vdd),
                                 "table_step", chain.POINT_STOP)) for tune in curve_order(band, vdd)]
-    found, failures, running = {}, [], {}
-    first_tune = started = None
+    found, failures, running, done = {}, [], {}, set()
+    guess = code = None
+
+    def next_run():
+        """The first run that can start, first search and points ahead of the curve."""
+        if guess is not None and "first" not in done and "first" not in running.values():
+            print(f"chain: first search at band {band}, vtune {guess:.4f} V", flush=True)
+            return "first", first_run(band, guess, vdd)
+        if code is not None and "point 1" not in done and "point 1" not in running.values():
+            return "point 1", point_run(0, band, guess, code, vdd)
+        if len(found) == len(chain.CURVE_TUNES) and "point 1" in done and "point 2" not in running.values():
+            curve = [found[tune] for tune in chain.CURVE_TUNES]
+            if chain.tune_for(chain.CURVE_TUNES, curve) == guess and "point 2" not in done:
+                _, moved, tune_second, _ = chain.read_first(read, band, curve, guess, vdd)
+                print(f"chain: code {code} runs {moved / 1e6:.1f} MHz from code 15 at vtune {guess:.4f} V; "
+                      f"second point at {tune_second:.4f} V", flush=True)
+                return "point 2", point_run(1, band, tune_second, code, vdd)
+        if waiting:
+            tune, run = waiting.pop(0)
+            return tune, run
+        return None
+
     with ThreadPoolExecutor(WORKERS) as pool:
         while True:
             while len(running) < WORKERS and not failures:
-                if first_tune is not None and started is None:
-                    started = first_tune
-                    print(f"chain: first search at band {band}, vtune {started:.4f} V", flush=True)
-                    running[pool.submit(simulate, *first_run(band, started, vdd))] = None
-                elif waiting:
-                    tune, run = waiting.pop(0)
-                    running[pool.submit(simulate, *run)] = tune
-                else:
+                job = next_run()
+                if job is None:
                     break
+                key, run = job
+                running[pool.submit(simulate, *run)] = key
             if not running:
                 break
-            done, _ = wait(running, return_when=FIRST_COMPLETED)
-            for job in done:
-                tune = running.pop(job)
+            finished, _ = wait(running, return_when=FIRST_COMPLETED)
+            for job in finished:
+                key = running.pop(job)
                 try:
                     job.result()
-                    if tune is not None:
-                        found[tune] = chain.point_frequency(read(chain.curve_run(tune)), band, tune, vdd,
-                                                            chain.TABLE_CODE, f"tune curve at {tune} V")
+                    if isinstance(key, float):
+                        found[key] = chain.point_frequency(read(chain.curve_run(key)), band, key, vdd,
+                                                           chain.TABLE_CODE, f"tune curve at {key} V")
+                    elif key == "first":
+                        code = chain.first_code(read(chain.FIRST_RUN), vdd)
+                        print(f"chain: the first search settles on code {code}", flush=True)
+                    done.add(key)
                 except (StepError, measure.MeasureError, raw.RawFileError) as error:
                     failures.append(error)
-            if first_tune is None:
-                first_tune = bracket_tune(found)
+            if guess is None:
+                guess = bracket_tune(found)
     if failures:
         raise failures[0]
 
-    _, tune = chain.read_tune(read, band, vdd)
-    if started != tune:
-        if started is not None:
-            print(f"chain: the whole curve gives vtune {tune:.4f} V, so the first search runs again", flush=True)
-        print(f"chain: first search at band {band}, vtune {tune:.4f} V", flush=True)
-        simulate(*first_run(band, tune, vdd))
-    code = chain.first_code(read(chain.FIRST_RUN), vdd)
-    print(f"chain: the first search settles on code {code}", flush=True)
-    write_script("chain_curve.ctl", [f"* tune curve at band {band}, first search at vtune {tune:.6g} V: code {code}"])
-
-
-def points(vdd):
-    """Two points at the first search's code, one after the other: the second
-    point's tune comes from the first point's frequency."""
-    band = chain.read_band(read, vdd)
-    curve, tune = chain.read_tune(read, band, vdd)
-    code = chain.first_code(read(chain.FIRST_RUN), vdd)
-    simulate(*held_run(chain.SHIFT_RUNS[0], code, chain.point_sources(band, tune, vdd), "table_step",
-                       chain.POINT_STOP))
-    code, moved, tune_second, _ = chain.read_first(read, band, curve, tune, vdd)
-    print(f"chain: code {code} runs {moved / 1e6:.1f} MHz from code 15 at vtune {tune:.4f} V; "
-          f"second point at {tune_second:.4f} V", flush=True)
-    simulate(*held_run(chain.SHIFT_RUNS[1], code, chain.point_sources(band, tune_second, vdd), "table_step",
-                       chain.POINT_STOP))
-    write_script("chain_points.ctl", [f"* points at code {code}: " + ", ".join(chain.SHIFT_RUNS)])
+    # the whole curve's tune, and the first search and points again where it differs
+    curve, code15_tune = chain.read_tune(read, band, vdd)
+    if guess != code15_tune or "point 2" not in done:
+        if guess is not None:
+            print(f"chain: the whole curve gives vtune {code15_tune:.4f} V, so the first search and the points "
+                  f"run again there", flush=True)
+        print(f"chain: first search at band {band}, vtune {code15_tune:.4f} V", flush=True)
+        simulate(*first_run(band, code15_tune, vdd))
+        code = chain.first_code(read(chain.FIRST_RUN), vdd)
+        print(f"chain: the first search settles on code {code}", flush=True)
+        simulate(*point_run(0, band, code15_tune, code, vdd))
+        _, moved, tune_second, _ = chain.read_first(read, band, curve, code15_tune, vdd)
+        print(f"chain: code {code} runs {moved / 1e6:.1f} MHz from code 15 at vtune {code15_tune:.4f} V; "
+              f"second point at {tune_second:.4f} V", flush=True)
+        simulate(*point_run(1, band, tune_second, code, vdd))
+    write_script("chain_tune.ctl", [f"* band {band}: tune curve, first search at vtune {code15_tune:.6g} V, "
+                                    f"code {code}, points " + ", ".join(chain.SHIFT_RUNS)])
 
 
 def edge_runs(band, tune, code, vdd):
@@ -392,14 +414,13 @@ def cpu(vdd):
           f"({beside_seconds:.0f} s beside the search)")
 
 
-STEPS = {"table": table, "curve": curve, "points": points, "search": search, "beside": beside,
+STEPS = {"table": table, "tune": tuning, "search": search, "beside": beside,
          "edges": edges, "cpu": cpu}
 
 # files each step writes for the deck, removed before it runs
 OUTPUTS = {
     "table": ("chain_table.ctl",),
-    "curve": ("chain_curve.ctl",),
-    "points": ("chain_points.ctl",),
+    "tune": ("chain_tune.ctl",),
     "search": ("chain_search.ctl", BESIDE_RECORD),
     "beside": (),
     "edges": ("chain_edges.ctl",),

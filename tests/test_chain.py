@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -380,25 +381,41 @@ def test_no_band_holds_in_the_run():
     assert any("no band holds 24.125 GHz" in problem for problem in problems)
 
 
-# the curve step's order: the first search starts once the target is held
-# between two curve points, and runs again where the whole curve disagrees
+# the tune step's order: the first search starts once the target is held
+# between two curve points, and it and the points run again where the whole
+# curve disagrees
+
+
+def synthetic_run(name, deck, runs):
+    """A run as the tune step's deck asks for it: the synthetic chain at the
+    deck's tune and held code, or the stored run where one is given."""
+    if name in runs:
+        return runs[name]
+    tune = float(re.search(r"alter @vtune\[pwl\] = \[ 0 (\S+) ", deck).group(1))
+    if name == chain.FIRST_RUN:
+        run = first_raw()
+        run.vectors["v(tune_src)"][:] = tune
+        return run
+    bits = [int(level) for level in re.findall(r"^Vhold\d \S+ 0 \{vdd\*([01])\}$", deck, re.M)]
+    code = sum(bit << index for index, bit in enumerate(bits))
+    return point_raw(5, tune, code, chain.POINT_STOP, 0.0 if code == 15 else -0.02)
 
 
 @pytest.fixture
-def curve_step(tmp_path, monkeypatch):
+def tune_step(tmp_path, monkeypatch):
     sys.path.insert(0, str(ROOT / "benches"))
     import chain_steps
 
     text = (ROOT / "benches/chain.sp").read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", "/kit")
     (tmp_path / "run.sp").write_text(text)
     monkeypatch.chdir(tmp_path)
-    runs = synthetic_runs()
+    runs = {chain.table_run(tune): table_raw(tune) for tune in chain.TUNE_RANGE}
     made = {name: runs[name] for name in (chain.table_run(tune) for tune in chain.TUNE_RANGE)}
     started = []
 
     def simulate(name, deck):
         started.append(name)
-        made[name] = runs[name]
+        made[name] = synthetic_run(name, deck, runs)
         return name
 
     def read(name):
@@ -408,24 +425,28 @@ def curve_step(tmp_path, monkeypatch):
 
     monkeypatch.setattr(chain_steps, "simulate", simulate)
     monkeypatch.setattr(chain_steps, "read", read)
-    return chain_steps, runs, started
+    return chain_steps, runs, made, started
 
 
-def test_first_search_starts_within_the_curve(curve_step):
-    steps, _, started = curve_step
-    steps.curve(VDD)
-    assert started.count(chain.FIRST_RUN) == 1
-    assert started.index(chain.FIRST_RUN) < len(started) - 1
-    assert sorted(name for name in started if name != chain.FIRST_RUN) == sorted(
-        chain.curve_run(tune) for tune in chain.CURVE_TUNES)
-    assert "code 8" in (Path.cwd() / "chain_curve.ctl").read_text()
+def test_first_search_and_points_start_within_the_curve(tune_step):
+    steps, _, made, started = tune_step
+    steps.tuning(VDD)
+    curve = [name for name in started if name.startswith("chain_curve_")]
+    assert sorted(curve) == sorted(chain.curve_run(tune) for tune in chain.CURVE_TUNES)
+    assert [name for name in started if name not in curve] == [chain.FIRST_RUN, *chain.SHIFT_RUNS]
+    assert started.index(chain.FIRST_RUN) < started.index(curve[-1])
+    assert started[-1] == chain.SHIFT_RUNS[1]
+    band, tune = chain.read_run_tune(made.__getitem__, VDD)
+    assert band == 5 and tune == pytest.approx(TUNE_RUN, abs=1e-3)
+    assert "code 8" in (Path.cwd() / "chain_tune.ctl").read_text()
 
 
-def test_first_search_runs_again_where_the_whole_curve_disagrees(curve_step):
-    steps, runs, started = curve_step
+def test_first_search_and_points_run_again_where_the_whole_curve_disagrees(tune_step):
+    steps, runs, made, started = tune_step
     # the lowest point already lies below the target, so the whole curve's
     # first bracket from the low end is 0.2 to 0.3 V, which comes in last
     runs[chain.curve_run(0.2)] = point_raw(5, 0.2, 15, chain.POINT_STOP, -1.0)
-    steps.curve(VDD)
+    steps.tuning(VDD)
     assert started.count(chain.FIRST_RUN) == 2
-    assert started[-1] == chain.FIRST_RUN
+    assert started[-3:] == [chain.FIRST_RUN, *chain.SHIFT_RUNS]
+    assert "chain_shift_2" not in started[:-3]
