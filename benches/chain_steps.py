@@ -142,9 +142,16 @@ def deck_text():
         return handle.read()
 
 
+def gear(lines):
+    """Run lines in gear. These runs were once scripts sourced into the deck's
+    session, where their option line for trapezoidal steps did not take, so
+    they ran in the deck's gear, and the chain's figures rest on it."""
+    return ["option method=gear" if line == "option method=trap" else line for line in lines]
+
+
 def held_run(name, code, sources, step, stop, vectors=POINT_VECTORS):
     """One run of the circuit held at `code`, as a deck of its own."""
-    control = run_lines(name, sources, step, stop, vectors, first=True)
+    control = gear(run_lines(name, sources, step, stop, vectors, first=True))
     return name, with_control(held_code_circuit(deck_text(), code), control)
 
 
@@ -215,8 +222,8 @@ def bracket_tune(found):
 def first_run(band, tune, vdd):
     control = run_lines(chain.FIRST_RUN, chain.first_sources(band, tune, vdd), "first_search_step",
                         chain.FIRST_STOP, FIRST_VECTORS, first=True)
-    # The code alone is wanted here. At reltol 1e-3 the truncation error held the
-    # step near 1.7 ps, so a longer step limit took as long; at 1e-2 it holds.
+    # Trapezoidal, and the code alone is wanted here. At reltol 1e-3 the truncation
+    # error held the step near 1.7 ps, so a longer step limit took as long.
     control[control.index("option method=trap")] = "option method=trap reltol=1e-2"
     control.insert(-2, f"stop when v(done) > {chain.DONE_LEVEL * vdd:.6g}")
     return chain.FIRST_RUN, logic_circuit(deck_text(), ["set num_threads=1"] + control)
@@ -337,8 +344,8 @@ def search(vdd):
         # one CPU: the edges step runs them after the search
         write(BESIDE_RECORD, json.dumps({"code": None, "error": None, "cpu_s": 0.0}) + "\n")
     os.close(lock)
-    lines = run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
-                      chain.SEARCH_STOP, SEARCH_VECTORS, first=True)
+    lines = gear(run_lines(chain.SEARCH_RUN, chain.search_sources(band, tune, vdd), "search_step",
+                           chain.SEARCH_STOP, SEARCH_VECTORS, first=True))
     write_script("chain_search.ctl", lines)
 
 

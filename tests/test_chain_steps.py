@@ -46,6 +46,7 @@ def test_held_run_is_a_deck_of_its_own(run_folder):
     control = chain_steps.control_lines(text)
     assert control[0] == "set num_threads=1"
     assert "reset" not in control
+    assert "option method=gear" in control and "option method=trap" not in control
     assert f"tran $&band_step {chain.EDGE_STOP:.6g} 0 $&band_step" in control
     circuit = chain_steps.circuit_lines(text)
     # code 6 held, no logic left
@@ -143,3 +144,15 @@ def test_curve_starts_nearest_the_table_estimate(monkeypatch):
     monkeypatch.setattr(chain, "read_table", lambda read, vdd: [low, high])
     order = chain_steps.curve_order(3, VDD)
     assert order[:3] == [0.6, 0.7, 0.5] and sorted(order) == list(chain.CURVE_TUNES)
+
+
+def test_first_search_is_trapezoidal_with_the_looser_tolerance(run_folder):
+    name, text = chain_steps.first_run(3, 0.6, VDD)
+    control = chain_steps.control_lines(text)
+    assert name == chain.FIRST_RUN
+    assert "option method=trap reltol=1e-2" in control
+    assert f"tran $&first_search_step {chain.FIRST_STOP:.6g} 0 $&first_search_step" in control
+    assert control.index(f"stop when v(done) > {chain.DONE_LEVEL * VDD:.6g}") < control.index(
+        f"tran $&first_search_step {chain.FIRST_STOP:.6g} 0 $&first_search_step")
+    # the logic stays in
+    assert any(line.lower().startswith("asearch") for line in chain_steps.circuit_lines(text))
