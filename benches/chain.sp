@@ -5,13 +5,12 @@ KAODS chain: whole circuit with the search logic in d_cosim
 .include $ROOT/cells/top/kaods_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
-* Time steps. The first search runs trapezoidal, every other run gear (maxord
-* 2): the option line that asked for trapezoidal steps did not take in scripts
-* sourced into this session, and the chain's figures rest on gear. The band
-* table and the first search only choose the band and the code, so they run at
-* longer steps. The tune curve and the points at the first search's code set
-* the search's tune, and stay at table_step. The model bench runs at
-* first_step and table_step.
+* Time steps. The band table and the first search only choose the band and
+* the code, so they run trapezoidal at longer steps. Every other run is gear
+* (maxord 2): the option line that asked for trapezoidal steps did not take in
+* scripts sourced into this session, and the chain's figures rest on gear. The
+* tune curve and the points at the first search's code set the search's tune,
+* and stay at table_step. The model bench runs at first_step and table_step.
 .param table_step=0.5p search_step=0.5p band_step=0.25p first_step=1p
 .param band_table_step=1p first_search_step=2p
 .csparam table_step={table_step} search_step={search_step} band_step={band_step} first_step={first_step}

@@ -193,8 +193,13 @@ def read(name):
 
 
 def table(vdd):
-    runs = [held_run(chain.table_run(tune), chain.TABLE_CODE, chain.table_sources(tune, vdd), "band_table_step",
-                     chain.TABLE_STOP) for tune in chain.TUNE_RANGE]
+    # Trapezoidal, as the first search: the table only chooses the band, and gear
+    # at 1 ps took 197 s a run against trapezoidal's 124 s at typical.
+    runs = []
+    for tune in chain.TUNE_RANGE:
+        control = run_lines(chain.table_run(tune), chain.table_sources(tune, vdd), "band_table_step",
+                            chain.TABLE_STOP, POINT_VECTORS, first=True)
+        runs.append((chain.table_run(tune), with_control(held_code_circuit(deck_text(), chain.TABLE_CODE), control)))
     simulate_all(runs)
     write_script("chain_table.ctl", ["* band table: " + ", ".join(name for name, _ in runs)])
 

@@ -156,3 +156,15 @@ def test_first_search_is_trapezoidal_with_the_looser_tolerance(run_folder):
         f"tran $&first_search_step {chain.FIRST_STOP:.6g} 0 $&first_search_step")
     # the logic stays in
     assert any(line.lower().startswith("asearch") for line in chain_steps.circuit_lines(text))
+
+
+def test_band_table_is_trapezoidal_at_its_own_step(run_folder, monkeypatch):
+    decks = {}
+    monkeypatch.setattr(chain_steps, "simulate", lambda name, text: decks.setdefault(name, text))
+    chain_steps.table(VDD)
+    assert sorted(decks) == sorted(chain.table_run(tune) for tune in chain.TUNE_RANGE)
+    for text in decks.values():
+        control = chain_steps.control_lines(text)
+        assert "option method=trap" in control
+        assert f"tran $&band_table_step {chain.TABLE_STOP:.6g} 0 $&band_table_step" in control
+    assert (run_folder / "chain_table.ctl").exists()
