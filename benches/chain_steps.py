@@ -235,8 +235,11 @@ def first_run(band, tune, vdd):
 
 
 def point_run(index, band, tune, code, vdd):
-    return held_run(chain.SHIFT_RUNS[index], code, chain.point_sources(band, tune, vdd), "table_step",
-                    chain.POINT_STOP)
+    """A point at the first search's code on the code-15 copy, its code holds altered."""
+    name = chain.SHIFT_RUNS[index]
+    control = gear(run_lines(name, chain.point_sources(band, tune, vdd), "table_step", chain.POINT_STOP,
+                             POINT_VECTORS, first=True, code=code, vdd=vdd))
+    return name, with_control(held_code_circuit(deck_text(), chain.TABLE_CODE), control)
 
 
 def tuning(vdd):

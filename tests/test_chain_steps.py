@@ -168,3 +168,13 @@ def test_band_table_is_trapezoidal_at_its_own_step(run_folder, monkeypatch):
         assert "option method=trap" in control
         assert f"tran $&band_table_step {chain.TABLE_STOP:.6g} 0 $&band_table_step" in control
     assert (run_folder / "chain_table.ctl").exists()
+
+
+def test_points_alter_the_code_holds_of_the_code_15_copy(run_folder):
+    name, text = chain_steps.point_run(1, 3, 0.58, 6, VDD)
+    assert name == chain.SHIFT_RUNS[1]
+    assert "Vhold0 hold0 0 {vdd*1}" in text
+    control = chain_steps.control_lines(text)
+    assert [line for line in control if line.startswith("alter @vhold")] == [
+        "alter @vhold0[dc] = 0", "alter @vhold1[dc] = 1.2", "alter @vhold2[dc] = 1.2", "alter @vhold3[dc] = 0"]
+    assert "option method=gear" in control
