@@ -397,6 +397,9 @@ def synthetic_run(name, deck, runs):
         run.vectors["v(tune_src)"][:] = tune
         return run
     bits = [int(level) for level in re.findall(r"^Vhold\d \S+ 0 \{vdd\*([01])\}$", deck, re.M)]
+    altered = re.findall(r"^alter @vhold\d\[dc\] = (\S+)$", deck, re.M)
+    if altered:
+        bits = [int(float(level) > VDD / 2) for level in altered]
     code = sum(bit << index for index, bit in enumerate(bits))
     return point_raw(5, tune, code, chain.POINT_STOP, 0.0 if code == 15 else -0.02)
 
