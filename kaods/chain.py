@@ -394,7 +394,9 @@ def read_first(read, band, curve, tune, vdd):
     """The first search's code and its first point, at the code-15 tune.
     Returns the code, its shift from code 15 there, the tune of the second
     point that this shift gives, and the first point's frequency."""
-    code = first_code(read(FIRST_RUN), vdd)
+    run = read(FIRST_RUN)
+    check_settings(run, band, tune, vdd, TABLE_CODE, "first search", at=EN_AT)
+    code = first_code(run, vdd)
     f_first = point_frequency(read(SHIFT_RUNS[0]), band, tune, vdd, code, f"point at code {code}")
     shift, tune_second = shifted_tune(curve, tune, f_first)
     return code, shift, tune_second, f_first
@@ -473,7 +475,19 @@ def figures(read, vdd):
     attempt(lambda: check_in_band("search output", searched["f_out_ghz"] * 1e9))
     code = searched["code"]
 
-    # step 3: start-up and band edges at the searched code
+    # step 3: start-up and band edges at the searched code. They run beside the
+    # search at the first search's code, and again where the search kept another.
+    def held_code():
+        run = read(START_RUN)
+        return sum(logic_level(run, f"v(code{bit})", 0.0, vdd) << bit for bit in range(4))
+
+    held = attempt(held_code)
+    if held is None:
+        return found, problems
+    if held != code:
+        problems.append(f"the start-up and band edge runs hold code {held}, but the search kept code {code}")
+        return found, problems
+
     def start():
         run = read(START_RUN)
         check_span(run, STARTUP_STOP, "start-up run")

@@ -1,5 +1,6 @@
 import json
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -8,7 +9,7 @@ import numpy as np
 import pytest
 
 from kaods import chain
-from kaods.raw import Raw
+from kaods.raw import Raw, RawFileError
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = Path(__file__).parent / "cases"
@@ -284,6 +285,14 @@ def test_first_search_that_fails_is_refused():
     assert any("first search failed" in problem for problem in problems)
 
 
+def test_first_search_at_another_tune_is_refused():
+    runs = synthetic_runs()
+    runs[chain.FIRST_RUN].vectors["v(tune_src)"][:] = 0.6
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert "code_first" not in figures
+    assert any("first search ran at band 5, vtune 0.600 V" in problem for problem in problems)
+
+
 def test_point_at_the_wrong_code_fails():
     runs = synthetic_runs()
     runs[chain.SHIFT_RUNS[0]] = point_raw(5, 0.55, 15, chain.POINT_STOP)
@@ -319,6 +328,19 @@ def test_edges_short_of_the_band_fail():
         runs[chain.edge_run(tune)] = point_raw(5, tune, 8, chain.EDGE_STOP, -0.8)
     _, problems = chain.figures(runs.__getitem__, VDD)
     assert any("no longer covers" in problem for problem in problems)
+
+
+def test_edges_at_another_code_than_the_search_are_refused():
+    # the start-up and edge runs beside the search hold the first search's code 7,
+    # and the search kept code 8
+    runs = synthetic_runs()
+    runs[chain.START_RUN] = point_raw(5, TUNE_RUN, 7, chain.STARTUP_STOP, -0.02)
+    for tune in chain.TUNE_RANGE:
+        runs[chain.edge_run(tune)] = point_raw(5, tune, 7, chain.EDGE_STOP, -0.02)
+    figures, problems = chain.figures(runs.__getitem__, VDD)
+    assert figures["code"] == 8
+    assert "band_margin_mhz" not in figures and "startup_ns" not in figures
+    assert problems == ["the start-up and band edge runs hold code 7, but the search kept code 8"]
 
 
 def test_search_at_the_wrong_tune_fails():
@@ -357,3 +379,77 @@ def test_no_band_holds_in_the_run():
     assert figures["band7_ghz_at_0v9"] == pytest.approx(output_ghz(7, 0.9) + 5.0, abs=2e-3)
     assert "band_run" not in figures
     assert any("no band holds 24.125 GHz" in problem for problem in problems)
+
+
+# the tune step's order: the first search starts once the target is held
+# between two curve points, and it and the points run again where the whole
+# curve disagrees
+
+
+def synthetic_run(name, deck, runs):
+    """A run as the tune step's deck asks for it: the synthetic chain at the
+    deck's tune and held code, or the stored run where one is given."""
+    if name in runs:
+        return runs[name]
+    tune = float(re.search(r"alter @vtune\[pwl\] = \[ 0 (\S+) ", deck).group(1))
+    if name == chain.FIRST_RUN:
+        run = first_raw()
+        run.vectors["v(tune_src)"][:] = tune
+        return run
+    bits = [int(level) for level in re.findall(r"^Vhold\d \S+ 0 \{vdd\*([01])\}$", deck, re.M)]
+    altered = re.findall(r"^alter @vhold\d\[dc\] = (\S+)$", deck, re.M)
+    if altered:
+        bits = [int(float(level) > VDD / 2) for level in altered]
+    code = sum(bit << index for index, bit in enumerate(bits))
+    return point_raw(5, tune, code, chain.POINT_STOP, 0.0 if code == 15 else -0.02)
+
+
+@pytest.fixture
+def tune_step(tmp_path, monkeypatch):
+    sys.path.insert(0, str(ROOT / "benches"))
+    import chain_steps
+
+    text = (ROOT / "benches/chain.sp").read_text().replace("$ROOT", str(ROOT)).replace("$PDK_ROOT", "/kit")
+    (tmp_path / "run.sp").write_text(text)
+    monkeypatch.chdir(tmp_path)
+    runs = {chain.table_run(tune): table_raw(tune) for tune in chain.TUNE_RANGE}
+    made = {name: runs[name] for name in (chain.table_run(tune) for tune in chain.TUNE_RANGE)}
+    started = []
+
+    def simulate(name, deck):
+        started.append(name)
+        made[name] = synthetic_run(name, deck, runs)
+        return name
+
+    def read(name):
+        if name not in made:
+            raise RawFileError(f"{name}.raw: no such raw file")
+        return made[name]
+
+    monkeypatch.setattr(chain_steps, "simulate", simulate)
+    monkeypatch.setattr(chain_steps, "read", read)
+    return chain_steps, runs, made, started
+
+
+def test_first_search_and_points_start_within_the_curve(tune_step):
+    steps, _, made, started = tune_step
+    steps.tuning(VDD)
+    curve = [name for name in started if name.startswith("chain_curve_")]
+    assert sorted(curve) == sorted(chain.curve_run(tune) for tune in chain.CURVE_TUNES)
+    assert [name for name in started if name not in curve] == [chain.FIRST_RUN, *chain.SHIFT_RUNS]
+    assert started.index(chain.FIRST_RUN) < started.index(curve[-1])
+    assert started[-1] == chain.SHIFT_RUNS[1]
+    band, tune = chain.read_run_tune(made.__getitem__, VDD)
+    assert band == 5 and tune == pytest.approx(TUNE_RUN, abs=1e-3)
+    assert "code 8" in (Path.cwd() / "chain_tune.ctl").read_text()
+
+
+def test_first_search_and_points_run_again_where_the_whole_curve_disagrees(tune_step):
+    steps, runs, made, started = tune_step
+    # the lowest point already lies below the target, so the whole curve's
+    # first bracket from the low end is 0.2 to 0.3 V, which comes in last
+    runs[chain.curve_run(0.2)] = point_raw(5, 0.2, 15, chain.POINT_STOP, -1.0)
+    steps.tuning(VDD)
+    assert started.count(chain.FIRST_RUN) == 2
+    assert started[-3:] == [chain.FIRST_RUN, *chain.SHIFT_RUNS]
+    assert "chain_shift_2" not in started[:-3]
