@@ -8,7 +8,9 @@ temperature crossings run on the sign-off configuration with ``--at``; the
 passive crossings need corners of their own, so they sit in a configuration
 outside ``signoff/``, ``crossings/kaods_crossings.toml``. Every figure below is
 from the schematic, except the core and quiet benches, which simulate the
-extracted core.
+extracted core. The vco bench has left the sign-off (its rows read the model
+bench), so it is defined in the crossings configuration alone, and its
+figures there are printed without a row.
 
 .. list-table::
    :header-rows: 1

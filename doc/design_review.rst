@@ -213,3 +213,37 @@ core.
        of every outcome, the equivalence bench against the first search (dec
        one cycle late) at SETTLE 7 and 3, the cocotb bench and the d_cosim
        search bench
+
+Third round
+-----------
+
+A reading of what had landed (the circuits and benches, the drawn core, the
+model, the search logic and its flow, and the documents against the
+records) gave R22 to R34, and a reading of the plan's third revision gave
+R35 to R39. The run time comes first, because nothing lands while CI does
+not fit. The other findings are listed in ``signoff/pending`` until they are
+built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 26 12 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix as built
+     - Test or run
+   * - R36
+     - a clean clone alone on an 8-core machine of the project's kind ran
+       the chain past its 60-minute time-out at every corner and the vco
+       bench past 30 minutes at ff_cold (4704 s of wall, 34457 s of CPU),
+       and two cores give 14400 CPU seconds in CI's 120 minutes
+     - CI red on a host of the project's kind
+     - patience = 2 with the pending row ci_time; the vco bench folded into
+       the model bench; the chain's choosing steps at longer steps, its
+       independent runs as parallel ngspice, the start-up and edges beside
+       the search; threshold trials 0.3 ns shorter; .ci/run prints the wall
+       and CPU of every run and the estimate for two cores
+     - run C9 (README); the third of today's CPU is not reached, and
+       ci_time stays pending with its figures (design failures, "Sign-off
+       within CI's limits")

@@ -66,8 +66,8 @@ q lifted at the later edges, fast devices at 85 C and 1.32 V (mended, four attem
 Kickback on the detector hold capacitors (open)
     The comparator puts about 20 mV of common-mode kick on vdet and vrep while
     it evaluates, and about 6 mV that depends on its last decision. That acts
-    as hysteresis at the threshold. It is listed in signoff/pending with the
-    comparator's decision time.
+    as hysteresis at the threshold. It is listed in signoff/pending as
+    cmp_kickback.
 
 VCO, band bank, tail and bias
 -----------------------------
@@ -376,6 +376,54 @@ Chain and model CPU (unmet, three attempts)
     CI took 3116 s against 3050 s (runs C5 and C7). The machine is busy for
     the whole sign-off run (19617 s of CPU on 8 cores in C7), so the wall time
     follows the total CPU.
+
+Sign-off within CI's limits (unmet, three attempts)
+    A clean clone of 7a0039b on an 8-core machine of the project's kind took
+    4704 s of wall and 34457 s of CPU, with the chain cut at its 60-minute
+    time-out at every corner and the vco bench at 30 minutes at ff_cold (the
+    run that the plan's third revision records under CI time). CI has 120
+    minutes, and two cores give 14400 CPU seconds, so the aim is a third of
+    that CPU with every bench inside half its time-out. The chain at typical
+    from today's deck (run CB0) took 3246 s of CPU and 3260 s of wall: band
+    table 434 s, tune curve 539 s, first search 447 s, the two points at its
+    code 130 s, search 1287 s and the start-up and edges 420 s. A profile of
+    the whole circuit shows 10.6 ms a time point, three Newton iterations a
+    point and 85% of the time in loading the PSP devices, so CPU follows the
+    number of time points. Three attempts were made.
+
+    First, the vco bench left the sign-off, and its four rows read the model
+    bench, which adds one 6 ns start-up run at code 0 beside its other runs
+    (runs MV1 to MV3). Every other model figure is unchanged, and the record
+    at typical is the same byte for byte. That removes about 1400 s of CPU a
+    corner.
+
+    Second, the chain's choosing steps run at longer steps (band table
+    trapezoidal at 1 ps, first search at 2 ps with reltol 1e-2), every run but
+    the search is an ngspice of its own, three at a time, the first search
+    starts as soon as two curve points hold the target, and the start-up and
+    edge runs go beside the search at the first search's code (runs CH1, CR1
+    and CR2). Every chain figure at typical is the same to the last digit
+    printed, and the wall time at typical fell from 3260 to about 2040 s, but
+    the CPU did not fall (3593 s in run CR1, on a busier machine). The search
+    alone takes 1287 s at its 0.5 ps step, which the in-band check of f_out
+    needs, and the 0.25 ps edge runs 420 s, so the chain cannot come below
+    about 1700 s a corner at today's accuracy.
+
+    Third, the threshold bench's trials end at 4.15 ns instead of 4.45 ns,
+    after the output latch holds the decision, with the same figures on all
+    30 samples (runs TH1 and TH4). A 2 ps step cut its CPU by 41% but moved
+    the offset of five samples by one or two bisection steps (runs TH2 and
+    TH3), so the 1 ps step stays. The core bench cannot be shortened without
+    moving pout: each drive is held 16 ns, about three of the npn13G2's
+    thermal time constants (rth times cth of the kit's card is about 4.9 ns
+    for one unit), and the plan holds each drive 15 ns or more. KLU gave 3% on
+    a model tuning run and moved its readings in the ninth digit, so it was
+    not taken.
+
+    The chain's and the model bench's own workers share the cores with the
+    rest of the sign-off. In the clean-clone run C9 the machine ran about 20
+    ngspice at once on 8 cores while the chains and model benches overlapped,
+    so their wall times grew. The figures of C9 are in the README.
 
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the

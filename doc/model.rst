@@ -44,6 +44,13 @@ Blocks
      - output power at 24.125 GHz into 50 ohm against the drive at the tank
      - the core bench's circuit with the drive moved through six levels, 4 ns
        each
+   * - VCO start-up
+     - time from a 1 mV kick at code 0 to 90% of the final amplitude, which
+       the vco_start_code0 row reads; the bench also prints the full scale,
+       the largest code step and the smallest tuning range from the runs
+       above for the vco rows
+     - one 6 ns run at code 0 at the amplitude runs' band and Vtune, its
+       final amplitude read over the last 0.75 ns
    * - Search
      - ``search()``: the lowest clearing code plus one, saturated at 15, or
        fail

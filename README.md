@@ -97,10 +97,15 @@ The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 chosen band in 0.1 V steps. Because the VCO runs faster at code 15's larger
 swing, a first search at that tune finds the code, two points at that code set
 the tune for 24.125 GHz, and the search then runs there. Step 3 holds the
-searched code for the start-up and the band edges. Its other figures in run
-C3, with the extracted core (runs C4, with the restructured search logic, and
-C7, with the skewed comparator latch, gave the same figures to the digits
-shown):
+searched code for the start-up and the band edges. The band table (trapezoidal,
+1 ps) and the first search (2 ps, reltol 1e-2) only choose, so they run at
+longer steps than the rest. Every run but the search is an ngspice of its own,
+up to three at a time, and the start-up and edge runs go beside the search at
+the first search's code (they run again if the search keeps another). Its
+other figures in run C3, with the extracted core (runs C4, with the
+restructured search logic, C7, with the skewed comparator latch, and CR1 and
+CR2 at tt and ss_hot, with the parallel steps, gave the same figures to the
+digits shown):
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -161,7 +166,7 @@ packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 |---|---|
 | `make setup` | installs the Python packages, then `make build` |
 | `make build` | builds the search logic for co-simulation and draws the core (build/layout/kaods_core.gds) |
-| `make test` | the tests: pytest, then both configurations side by side, with the wall and CPU time of each and of the chain at every corner |
+| `make test` | the tests: pytest, then both configurations side by side, then the wall and CPU time of every sign-off run (`kaods/ci_time.py`), the sign-off's total CPU and the estimate for two cores |
 | `make chain` | the main job: the whole chain at typical, printing its figures |
 | `make layout-png` | renders doc/kaods_core_layout.png from the built GDS |
 | `make emitter-return` | the core bench at ss_hot with the doubler's emitter return added to the extraction (run E1) |
@@ -264,3 +269,9 @@ run simulates the drawn core it says so; every other block is a schematic.
 | C6 | `.ci/run` on a clean clone, HOME empty | 330a86d | with the drain-switched tail: the model bench lost a tuning run at ss_hot (operating point after a reset) and at ff_cold (time step at a band switch), so model_match had no value there; every other row as in C5 but cmp_decision 455.4 ps; 3421 s wall |
 | Z1 | C6's two failed tuning decks run alone by hand, with the drain-switched and with the steered tail | 330a86d | the drain-switched tail fails both again, the steered one runs through both |
 | C7 | `.ci/run` on a clean clone, HOME empty | 7d4c967 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, 455.4 ps, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 315 s; 3116 s wall in all, the models configuration 3092 s wall and 19617 s CPU, the chain 1711 to 2137 s of CPU and 1960 to 2391 s of wall a corner; every other figure equal to C5's to four digits |
+| CB0 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 -j 1` | d7564e4 (circuits and chain as at 7a0039b) | the chain at typical from the deck before its steps ran in parallel: every figure equal to C7's; 3246 s of CPU and 3260 s of wall (band table 434 s, tune curve 539 s, first search 447 s, points 130 s, search 1287 s, start-up and edges 420 s) |
+| MV1 to MV3 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at tt (MV1), ss_hot (MV2), ss_cold and ff_cold (MV3) | ad65027 | the model bench with its start-up run at code 0: every earlier model figure unchanged (at tt the record is the same byte for byte as d7564e4's), 1276 to 2283 s of CPU a corner on a shared machine; the vco rows' figures from the model bench (README results from C9) |
+| FM1 | the model bench at tt in a copy with tests/faults/tail_bit3_units_on_bit2.patch | ad65027 | model_code_order -212.0 mV, so the fault is caught (vco_code_step 26.98% too) |
+| F1 to F4 | each planted fault's row bench at tt in a patched copy (core, tail_step, logic, and LVS after `make layout`) | 47c5307, d7564e4 | pout -18.17 dBm (caught), tail_settle 1.338 ns (the tail fault is not caught there, so it stays on the model), logic_bench 104 failures, LVS 3 against 4 npn13g2; each fault already sits on its cheapest row |
+| TH1 to TH4 | `signoff sim signoff/kaods.toml threshold --corner tt --samples 30 --at vdd=1.08 --at temp=-20` | d7564e4 (TH1), trial variants (TH2, TH3), 0ab78e1 (TH4) | today's deck 228.949 / 253.072 mV and 2.68929 mV sigma (TH1); a 2 ps step moved five offsets by one or two bisection steps (TH2, TH3); trials ending at 4.15 ns gave the same values.csv as TH1 (TH4) |
+| CR1, CR2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at tt and ss_hot | the chain's parallel steps (merged at e9a07b5) | every chain figure equal to C7's at tt and ss_hot; 3593 and 3245 s of CPU on a shared machine, about 2040 s of wall at tt |
