@@ -109,6 +109,7 @@ set num_threads=1
 * Step 2, a first search at that tune finds the code, and two points at that
 * code give the tune for the search. The first search starts as soon as the
 * curve's points around the target are in.
+shell python3 $ROOT/benches/chain_steps.py ahead $&vdd_level
 shell python3 $ROOT/benches/chain_steps.py table $&vdd_level
 source chain_table.ctl
 shell python3 $ROOT/benches/chain_steps.py tune $&vdd_level

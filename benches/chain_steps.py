@@ -403,20 +403,41 @@ def edges(vdd):
     write_script("chain_edges.ctl", [f"* start-up and band edges at code {code}"])
 
 
-def cpu(vdd):
-    """CPU time of the deck's ngspice and of every ngspice it started, from
-    /proc: the shell that ngspice starts for this script may sit between them.
-    The runs beside the search end outside ngspice's children, so their
-    record adds them."""
+def deck_ngspice():
+    """The deck's ngspice, from /proc: the shell that ngspice starts for this
+    script may sit between them."""
     pid = os.getppid()
     for _ in range(3):
         with open(f"/proc/{pid}/comm") as handle:
             if handle.read().strip() == "ngspice":
-                break
+                return pid
         with open(f"/proc/{pid}/stat") as handle:
             pid = int(handle.read().rsplit(")", 1)[1].split()[1])
-    else:
-        raise SystemExit("chain cpu: no ngspice among this script's parents")
+    raise StepError("no ngspice among this script's parents")
+
+
+# The chain is the longest chain of runs in the sign-off, and with every other
+# bench's runs on the same cores its search got half a core. Its ngspice and
+# every run that it starts go ahead of the others.
+CHAIN_NICE = -5
+
+
+def ahead(vdd):
+    """The deck's ngspice, and so every run that it starts later, ahead of
+    the sign-off's other runs, where the user may raise a priority."""
+    pid = deck_ngspice()
+    try:
+        os.setpriority(os.PRIO_PROCESS, pid, CHAIN_NICE)
+        print(f"chain: runs at nice {CHAIN_NICE}, ahead of the other runs", flush=True)
+    except PermissionError:
+        print("chain: runs at the default priority, because this user may not raise it", flush=True)
+
+
+def cpu(vdd):
+    """CPU time of the deck's ngspice and of every ngspice it started. The
+    runs beside the search end outside ngspice's children, so their record
+    adds them."""
+    pid = deck_ngspice()
     with open(f"/proc/{pid}/stat") as handle:
         fields = handle.read().rsplit(")", 1)[1].split()
     # utime, stime, cutime and cstime, fields 14 to 17 of stat
@@ -429,11 +450,12 @@ def cpu(vdd):
           f"({beside_seconds:.0f} s beside the search)")
 
 
-STEPS = {"table": table, "tune": tuning, "search": search, "beside": beside,
+STEPS = {"ahead": ahead, "table": table, "tune": tuning, "search": search, "beside": beside,
          "edges": edges, "cpu": cpu}
 
 # files each step writes for the deck, removed before it runs
 OUTPUTS = {
+    "ahead": (),
     "table": ("chain_table.ctl",),
     "tune": ("chain_tune.ctl",),
     "search": ("chain_search.ctl", BESIDE_RECORD),

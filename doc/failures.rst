@@ -423,7 +423,12 @@ Sign-off within CI's limits (unmet, three attempts)
     The chain's and the model bench's own workers share the cores with the
     rest of the sign-off. In the clean-clone run C9 the machine ran about 20
     ngspice at once on 8 cores while the chains and model benches overlapped,
-    so their wall times grew. The figures of C9 are in the README.
+    so their wall times grew, and the chains' searches, the longest chain
+    of runs in the sign-off, got about half a core each. The chain's deck
+    therefore raises its own ngspice, and so every run that it starts, to
+    nice -5 ahead of the other runs (a change made after C9, checked on a
+    small deck, not yet in a whole CI run). The figures of C9 are in the
+    README.
 
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the
