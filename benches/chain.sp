@@ -17,7 +17,8 @@ KAODS chain: whole circuit with the search logic in d_cosim
 .csparam band_table_step={band_table_step} first_search_step={first_search_step} vdd_level={vdd}
 
 * 1 stops the deck after the choosing steps and the points at the first code,
-* for step trials; the post script then fails on the missing search
+* for step trials. The run then fails, and the post script, run by hand in its
+* folder, prints the choices before it refuses the missing search.
 .param choose_only=0
 .csparam choose_only={choose_only}
 
