@@ -377,6 +377,24 @@ Chain and model CPU (unmet, three attempts)
     the whole sign-off run (19617 s of CPU on 8 cores in C7), so the wall time
     follows the total CPU.
 
+Gear where the chain asked for trapezoidal steps (open)
+    The chain's control scripts set ``option method=trap`` before each run,
+    but ngspice does not take that line from a script loaded with
+    ``source``, while the same line written in a deck's control block takes.
+    A sourced script with the line gave a run equal bit for bit to one with
+    ``option method=gear``. So every chain run in the deck's own session (band
+    table, tune curve, points, search, start-up and edges) has run gear
+    (maxord 2), and only the first search, the model bench and the wake deck
+    ran trapezoidal. A trapezoidal curve read 6.5 MHz higher at tt (run CH1).
+    The chain's figures and rows rest on gear, so the runs that moved into
+    ngspice of their own keep gear on purpose, and only the two that choose
+    (band table and first search) run trapezoidal. The convergence runs of
+    B3 were trapezoidal, so they did not measure the chain's own edges, and
+    the 0.4 dB between the search in the chain's session and alone (run R1)
+    fits gear against trapezoidal. Moving the chain to trapezoidal would move
+    f_out, band margin and pout, and is left for a change that reruns every
+    corner.
+
 Sign-off within CI's limits (unmet, three attempts)
     A clean clone of 7a0039b on an 8-core machine of the project's kind took
     4704 s of wall and 34457 s of CPU, with the chain cut at its 60-minute
@@ -402,9 +420,14 @@ Sign-off within CI's limits (unmet, three attempts)
     the search is an ngspice of its own, three at a time, the first search
     starts as soon as two curve points hold the target, and the start-up and
     edge runs go beside the search at the first search's code (runs CH1, CR1
-    and CR2). Every chain figure at typical is the same to the last digit
-    printed, and the wall time at typical fell from 3260 to about 2040 s, but
-    the CPU did not fall (3593 s in run CR1, on a busier machine). The search
+    and CR2). The choices are the same at every corner (run CH2), every chain
+    figure at tt and ss_hot is the same to the last digit printed, and the
+    wall time fell from 3260 s to 2280 s at tt and 2284 s at ss_hot, but the
+    measured CPU did not fall (3593 and 3245 s in runs CR1 and CR2, on a
+    busier machine, where every run's CPU rose with the contention; the
+    table and first search alone save about 400 s a corner). A first search
+    at 4 ps stopped at ff_cold with a time step too small, and a tune curve
+    at 1 ps moved vtune_run by 0.8 mV, so those stay at 2 ps and 0.5 ps. The search
     alone takes 1287 s at its 0.5 ps step, which the in-band check of f_out
     needs, and the 0.25 ps edge runs 420 s, so the chain cannot come below
     about 1700 s a corner at today's accuracy.

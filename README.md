@@ -98,8 +98,11 @@ chosen band in 0.1 V steps. Because the VCO runs faster at code 15's larger
 swing, a first search at that tune finds the code, two points at that code set
 the tune for 24.125 GHz, and the search then runs there. Step 3 holds the
 searched code for the start-up and the band edges. The band table (trapezoidal,
-1 ps) and the first search (2 ps, reltol 1e-2) only choose, so they run at
-longer steps than the rest. Every run but the search is an ngspice of its own,
+1 ps) and the first search (trapezoidal, 2 ps, reltol 1e-2) only choose, so they
+run at longer steps than the rest. The tune curve, the points and the search
+run gear at 0.5 ps and the start-up and edges gear at 0.25 ps, as every earlier
+chain did (the design failures, "Gear where the chain asked for trapezoidal
+steps"). Every run but the search is an ngspice of its own,
 up to three at a time, and the start-up and edge runs go beside the search at
 the first search's code (they run again if the search keeps another). The
 deck runs at nice -5, so that the chain, the longest chain of runs in the
@@ -276,4 +279,6 @@ run simulates the drawn core it says so; every other block is a schematic.
 | FM1 | the model bench at tt in a copy with tests/faults/tail_bit3_units_on_bit2.patch | ad65027 | model_code_order -212.0 mV, so the fault is caught (vco_code_step 26.98% too) |
 | F1 to F4 | each planted fault's row bench at tt in a patched copy (core, tail_step, logic, and LVS after `make layout`) | 47c5307, d7564e4 | pout -18.17 dBm (caught), tail_settle 1.338 ns (the tail fault is not caught there, so it stays on the model), logic_bench 104 failures, LVS 3 against 4 npn13g2; each fault already sits on its cheapest row |
 | TH1 to TH4 | `signoff sim signoff/kaods.toml threshold --corner tt --samples 30 --at vdd=1.08 --at temp=-20` | d7564e4 (TH1), trial variants (TH2, TH3), 0ab78e1 (TH4) | today's deck 228.949 / 253.072 mV and 2.68929 mV sigma (TH1); a 2 ps step moved five offsets by one or two bisection steps (TH2, TH3); trials ending at 4.15 ns gave the same values.csv as TH1 (TH4) |
-| CR1, CR2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at tt and ss_hot | the chain's parallel steps (merged at e9a07b5) | every chain figure equal to C7's at tt and ss_hot; 3593 and 3245 s of CPU on a shared machine, about 2040 s of wall at tt |
+| CH1, CT1 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1 --at choose_only=1` with trial steps | 6d5cc9e and trials | the choosing steps trapezoidal (curve too) and the first search at 4 ps: the curve read 6.5 MHz high at tt, vtune_run moved 0.8 to 1.7 mV, and the 4 ps first search stopped at ff_cold; which led to the gear finding |
+| CH2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1 --at choose_only=1` at every corner, two workers | d6e44d4 | band 4 / 3 / 3 / 6, vtune_code15 0.61080 / 0.63389 / 0.54200 / 0.58729 V, first code 2 / 6 / 6 / 1, vtune_run 0.57701 / 0.62447 / 0.53732 / 0.55798 V at tt, ss_cold, ss_hot and ff_cold: C7's choices; 1206 to 1480 s of CPU a corner |
+| CR1, CR2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at tt and ss_hot | 66562b6 (CR1), d6e44d4 (CR2) | every chain figure equal to C7's at tt and ss_hot; 3593 and 3245 s of CPU and 2280 and 2284 s of wall on a shared machine, the search 1514 and 1658 s of it |
