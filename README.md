@@ -41,56 +41,60 @@ loads, including kaods_core_bias, which keeps the core's DC bias.
 
 The table holds every row of the specification's locks and of the project's
 own budgets, as the worst value at each corner, from the clean-clone CI run
-C7 (the table of runs is at the end). It was written by `python3 -m
-kaods.results C7 build/signoff/kaods/spec/values.csv
+C9 (the table of runs is at the end). It was written by `python3 -m
+kaods.results C9 build/signoff/kaods/spec/values.csv
 build/signoff/kaods_core/spec/values.csv`. The Source column says whether a
 row's figure comes from the schematic, from a bench that simulates the
 extracted core (with the rest of its circuit as schematic), from the Python
 model fitted to block runs, from the logic in Icarus, or from the routed
 logic. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
-and thr_n = 0.95 V. Every row still missed is listed in `signoff/pending`.
+and thr_n = 0.95 V. The four vco rows read the model bench's block runs at the
+model's band and code-15 tune since C9 (the vco bench, at band 3 and 0.55 V,
+gave 1.37 to 2.207 ns, 0.7222 to 1.154 V, 5.634 to 7.364% and 6.006 to 6.587%
+in C7). Every other figure is equal to C7's to the digits shown. Every row
+still missed is listed in `signoff/pending`.
 
 | Row | Configuration | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|---|
-| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C7 |
-| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C7 |
-| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C7 |
-| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C7 |
-| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C7 |
-| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C7 |
-| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C7 |
-| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06328 | -1.717 | 2.218 | extracted core, rest schematic, C7 |
-| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C7 |
-| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C7 |
-| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C7 |
-| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C7 |
-| model_match | kaods | <= 1.5 | dB | 0.2218 | 0.4124 | 0.4256 | 0.4388 | model fitted to block runs, extracted core, rest schematic, C7 |
-| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C7 |
-| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C7 |
-| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C7 |
-| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C7 |
-| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C7 |
-| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C7 |
-| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C7 |
-| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C7 |
-| vco_start_code0 | kaods | <= 3 | ns | 1.37 | 1.411 | 2.207 | 1.216 | extracted core, rest schematic, C7 |
-| vco_full_scale | kaods | >= 0.7 | V | 0.9574 | 0.7222 | 0.7412 | 1.154 | extracted core, rest schematic, C7 |
-| vco_code_step | kaods | <= 8 | % | 6.009 | 5.974 | 7.364 | 5.634 | extracted core, rest schematic, C7 |
-| vco_tune_range | kaods | >= 5 | % | 6.377 | 6.587 | 6.167 | 6.006 | extracted core, rest schematic, C7 |
-| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C7 |
-| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C7 |
-| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C7 |
-| det_trip_mc | kaods | >= 216, <= 264 | mV | 228.9 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C7 |
-| cmp_offset_mc | kaods | <= 3 | mV | 2.689 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C7 |
-| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C7 |
-| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C7 |
-| cmp_decision | kaods | <= 300 | ps |  | 455.4 |  |  | schematic, C7 |
-| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C7 |
-| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C7 |
-| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C7 |
-| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C7 |
-| model_code_order | kaods | >= 5 | mV | 25.04 |  |  |  | model fitted to block runs, extracted core, rest schematic, C7 |
-| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C7 |
+| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C9 |
+| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C9 |
+| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C9 |
+| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C9 |
+| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C9 |
+| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C9 |
+| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C9 |
+| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06328 | -1.717 | 2.218 | extracted core, rest schematic, C9 |
+| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C9 |
+| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C9 |
+| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C9 |
+| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C9 |
+| model_match | kaods | <= 1.5 | dB | 0.2218 | 0.4124 | 0.4256 | 0.4388 | model fitted to block runs, extracted core, rest schematic, C9 |
+| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C9 |
+| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C9 |
+| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C9 |
+| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C9 |
+| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C9 |
+| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C9 |
+| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C9 |
+| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C9 |
+| vco_start_code0 | kaods | <= 3 | ns | 1.502 | 1.542 | 2.155 | 1.165 | model fitted to block runs, extracted core, rest schematic, C9 |
+| vco_full_scale | kaods | >= 0.7 | V | 0.9523 | 0.7466 | 0.7852 | 1.082 | model fitted to block runs, extracted core, rest schematic, C9 |
+| vco_code_step | kaods | <= 8 | % | 6.353 | 6.388 | 6.974 | 6.348 | model fitted to block runs, extracted core, rest schematic, C9 |
+| vco_tune_range | kaods | >= 5 | % | 6.59 | 6.813 | 6.397 | 6.232 | model fitted to block runs, extracted core, rest schematic, C9 |
+| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C9 |
+| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C9 |
+| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C9 |
+| det_trip_mc | kaods | >= 216, <= 264 | mV | 228.9 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C9 |
+| cmp_offset_mc | kaods | <= 3 | mV | 2.689 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C9 |
+| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C9 |
+| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C9 |
+| cmp_decision | kaods | <= 300 | ps |  | 455.4 |  |  | schematic, C9 |
+| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C9 |
+| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C9 |
+| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C9 |
+| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C9 |
+| model_code_order | kaods | >= 5 | mV | 25.04 |  |  |  | model fitted to block runs, extracted core, rest schematic, C9 |
+| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C9 |
 
 The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
@@ -274,6 +278,7 @@ run simulates the drawn core it says so; every other block is a schematic.
 | C6 | `.ci/run` on a clean clone, HOME empty | 330a86d | with the drain-switched tail: the model bench lost a tuning run at ss_hot (operating point after a reset) and at ff_cold (time step at a band switch), so model_match had no value there; every other row as in C5 but cmp_decision 455.4 ps; 3421 s wall |
 | Z1 | C6's two failed tuning decks run alone by hand, with the drain-switched and with the steered tail | 330a86d | the drain-switched tail fails both again, the steered one runs through both |
 | C7 | `.ci/run` on a clean clone, HOME empty | 7d4c967 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, 455.4 ps, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 315 s; 3116 s wall in all, the models configuration 3092 s wall and 19617 s CPU, the chain 1711 to 2137 s of CPU and 1960 to 2391 s of wall a corner; every other figure equal to C5's to four digits |
+| C9 | `.ci/run` on a clean clone, HOME empty, 8 cores | e9a07b5 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 623 s; 5760 s wall in all, the models configuration 5721 s of wall and 29524 s of CPU, the analog one 649 s of CPU; the chain 3063 to 3317 s of CPU a corner and up to 3921 s of wall (ff_cold), the model bench 7151 s of CPU over four corners, the core bench 4652 s, the threshold 2942 s; the estimate for two cores 15123 s, over CI's 7200 s; every figure equal to C7's but the vco rows |
 | CB0 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 -j 1` | d7564e4 (circuits and chain as at 7a0039b) | the chain at typical from the deck before its steps ran in parallel: every figure equal to C7's; 3246 s of CPU and 3260 s of wall (band table 434 s, tune curve 539 s, first search 447 s, points 130 s, search 1287 s, start-up and edges 420 s) |
 | MV1 to MV3 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at tt (MV1), ss_hot (MV2), ss_cold and ff_cold (MV3) | ad65027 | the model bench with its start-up run at code 0: every earlier model figure unchanged (at tt the record is the same byte for byte as d7564e4's), 1276 to 2283 s of CPU a corner on a shared machine; the vco rows' figures from the model bench (README results from C9) |
 | FM1 | the model bench at tt in a copy with tests/faults/tail_bit3_units_on_bit2.patch | ad65027 | model_code_order -212.0 mV, so the fault is caught (vco_code_step 26.98% too) |
