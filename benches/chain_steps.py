@@ -21,7 +21,9 @@ import sys
 from concurrent.futures import FIRST_COMPLETED, ThreadPoolExecutor, wait
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), ".."))
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from kaods import chain, measure, raw  # noqa: E402
+import run_time  # noqa: E402
 
 DECK = "run.sp"
 POINT_VECTORS = "v(tp) v(tn) v(tune_src) v(b0) v(b1) v(b2) v(code0) v(code1) v(code2) v(code3)"
@@ -403,19 +405,6 @@ def edges(vdd):
     write_script("chain_edges.ctl", [f"* start-up and band edges at code {code}"])
 
 
-def deck_ngspice():
-    """The deck's ngspice, from /proc: the shell that ngspice starts for this
-    script may sit between them."""
-    pid = os.getppid()
-    for _ in range(3):
-        with open(f"/proc/{pid}/comm") as handle:
-            if handle.read().strip() == "ngspice":
-                return pid
-        with open(f"/proc/{pid}/stat") as handle:
-            pid = int(handle.read().rsplit(")", 1)[1].split()[1])
-    raise StepError("no ngspice among this script's parents")
-
-
 # The chain is the longest chain of runs in the sign-off, and with every other
 # bench's runs on the same cores its search got half a core. Its ngspice and
 # every run that it starts go ahead of the others.
@@ -425,7 +414,7 @@ CHAIN_NICE = -5
 def ahead(vdd):
     """The deck's ngspice, and so every run that it starts later, ahead of
     the sign-off's other runs, where the user may raise a priority."""
-    pid = deck_ngspice()
+    pid = run_time.ngspice_pid()
     try:
         os.setpriority(os.PRIO_PROCESS, pid, CHAIN_NICE)
         print(f"chain: runs at nice {CHAIN_NICE}, ahead of the other runs", flush=True)
@@ -437,11 +426,7 @@ def cpu(vdd):
     """CPU time of the deck's ngspice and of every ngspice it started. The
     runs beside the search end outside ngspice's children, so their record
     adds them."""
-    pid = deck_ngspice()
-    with open(f"/proc/{pid}/stat") as handle:
-        fields = handle.read().rsplit(")", 1)[1].split()
-    # utime, stime, cutime and cstime, fields 14 to 17 of stat
-    seconds = sum(int(field) for field in fields[11:15]) / os.sysconf("SC_CLK_TCK")
+    seconds = run_time.cpu_seconds(run_time.stat_fields(run_time.ngspice_pid()))
     beside_seconds = 0.0
     if os.path.exists(BESIDE_RECORD):
         with open(BESIDE_RECORD) as handle:

@@ -24,6 +24,12 @@ def ngspice_pid():
     raise OSError("no ngspice among this script's parents")
 
 
+def cpu_seconds(fields):
+    """utime, stime, cutime and cstime, fields 14 to 17 of stat: the process
+    and every child that it has waited for."""
+    return sum(int(field) for field in fields[11:15]) / os.sysconf("SC_CLK_TCK")
+
+
 def main():
     try:
         fields = stat_fields(ngspice_pid())
@@ -32,10 +38,9 @@ def main():
     except (OSError, ValueError, IndexError) as error:
         sys.exit(f"ngspice time: not known, {error}")
 
-    # utime, stime, cutime and cstime are fields 14 to 17, starttime field 22
-    ticks = os.sysconf("SC_CLK_TCK")
-    cpu = sum(int(field) for field in fields[11:15]) / ticks
-    wall = uptime - int(fields[19]) / ticks
+    # starttime is field 22
+    cpu = cpu_seconds(fields)
+    wall = uptime - int(fields[19]) / os.sysconf("SC_CLK_TCK")
     print(LINE.format(cpu=cpu, wall=wall))
 
 
