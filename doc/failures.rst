@@ -452,9 +452,10 @@ Sign-off within CI's limits (unmet, three attempts)
     nice -5 ahead of the other runs (a change made after C9, checked on a
     small deck, not yet in a whole CI run). Run C9 was green in 5760 s with 30173 s
     of sign-off CPU (chain 13267 s, model bench 7151 s, core 4652 s plus
-    591 s in the analog configuration, threshold 2942 s), and its chain at
-    ff_cold took 3921 s of wall, over the 60-minute time-out that patience
-    doubles. The best figure is therefore 30173 s against the aim of about
+    591 s in the analog configuration, threshold 2942 s). Its chains took
+    3223 to 3921 s of wall, over the 60-minute time-out at ff_cold, and its
+    model benches 1814 to 1958 s, over their 30-minute time-out at every
+    corner; patience doubles both. The best figure is therefore 30173 s against the aim of about
     11500 s, and patience stays with the pending row ci_time.
 
 Search output depends on the run's history (open)
