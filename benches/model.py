@@ -26,10 +26,11 @@ import chain_steps  # noqa: E402
 from kaods import chain, measure, model, raw, spectrum  # noqa: E402
 
 NS = 1e-9
-# Three ngspice at a time. This halves the tail-bit fault's rerun at typical,
-# which runs alone after the sign-off runs, but the extra runs share the cores
-# with the chains during the sign-off, so CI's wall time stayed about the same.
-WORKERS = 3
+# Three ngspice at a time, never more than the CPUs this process may use. This
+# halves the tail-bit fault's rerun at typical, which runs alone after the
+# sign-off runs, but the extra runs share the cores with the chains during the
+# sign-off, so CI's wall time stayed about the same.
+WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
 # every analysis runs this far past the last time it needs, and is halted before
 HALT_PAST = 20e-12
 TANK_VECTORS = "v(tp) v(tn)"
