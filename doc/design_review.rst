@@ -244,6 +244,8 @@ built.
        independent runs as parallel ngspice, the start-up and edges beside
        the search; threshold trials 0.3 ns shorter; .ci/run prints the wall
        and CPU of every run and the estimate for two cores
-     - run C9 (README); the third of today's CPU is not reached, and
-       ci_time stays pending with its figures (design failures, "Sign-off
-       within CI's limits")
+     - runs C9, C10, C7A and C11 (README); side by side on one machine the
+       sign-off's CPU fell from about 17580 s (7a0039b) to 13925 s, not to
+       the third, and the whole .ci/run on two cores was green but took
+       7457 s against CI's 7200 s, so ci_time stays pending with its figures
+       (design failures, "Sign-off within CI's limits")

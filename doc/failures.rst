@@ -449,14 +449,50 @@ Sign-off within CI's limits (unmet, three attempts)
     so their wall times grew, and the chains' searches, the longest chain
     of runs in the sign-off, got about half a core each. The chain's deck
     therefore raises its own ngspice, and so every run that it starts, to
-    nice -5 ahead of the other runs (a change made after C9, checked on a
-    small deck, not yet in a whole CI run). Run C9 was green in 5760 s with 30173 s
+    nice -5 ahead of the other runs (a change made after C9, first in a
+    whole CI run in C10, below). Run C9 was green in 5760 s with 30173 s
     of sign-off CPU (chain 13267 s, model bench 7151 s, core 4652 s plus
     591 s in the analog configuration, threshold 2942 s). Its chains took
     3223 to 3921 s of wall, over the 60-minute time-out at ff_cold, and its
     model benches 1814 to 1958 s, over their 30-minute time-out at every
     corner; patience doubles both. The best figure is therefore 30173 s against the aim of about
     11500 s, and patience stays with the pending row ci_time.
+
+    Three clean-clone runs on a second 8-core machine of the kind, a faster
+    one, measured the same work again. Run C10 (63afc68, alone, 8 cores) was
+    green in 2172 s with 13925 s of sign-off CPU, every row figure equal to
+    C9's: the chain 1401 to 1809 s of CPU and 1125 to 1475 s of wall a
+    corner, the model bench 721 to 986 s of CPU and 954 to 1034 s of wall,
+    the core bench 2102 s over its 35 runs, the threshold 1540 s. So C9's
+    30173 s came from a slower or busier host, not from the deck. Run C7A
+    (7a0039b, the main of the third revision's red run, on six cores at the
+    same time as C11) was green in 3355 s with about 17580 s of sign-off CPU
+    (chain 1494 to 1968 s a corner, up to 2211 s of wall; vco bench 605 to
+    930 s of wall or more). Side by side on this machine, the cuts so far
+    take the CPU from about 17580 s to 13925 s, 79%, not the third (about
+    5860 s) that the aim asks.
+
+    The nice -5 of the chain's runs shows in C10: the chains' walls fell to
+    at most 1475 s, within half of their 60 minutes, but the model bench,
+    which ran beside them at the default priority, took 954 to 1034 s of
+    wall for 721 to 986 s of CPU (407 to 553 s of wall in C7A, without the
+    nice), past half of its 30 minutes. The start-up and edge runs beside the
+    search, which have time to spare, now go back to the default priority,
+    and the model bench uses no more workers than the CPUs it may use (two on
+    two cores); neither changes a figure.
+
+    Run C11 (d589f52, that change) is the whole .ci/run confined to two
+    cores (`taskset -c 0,1`, clean clone, HOME empty): rc 0, every figure in
+    values.csv equal to C10's, 13804 s of sign-off CPU, but 7457 s of wall,
+    257 s over CI's 7200 s. The estimate that .ci/run prints (CPU over two
+    plus install, build and pytest) said 6916 s: it leaves out the runs that
+    wait on one another, chiefly the planted faults, which run after the
+    sign-off runs and took 510 s of wall there (the tail-bit fault reruns the
+    whole model bench at typical). With nothing left that a run can drop
+    without moving a figure or leaving the plan's steps (the chain sweeps the
+    whole band and searches at 0.5 ps, the core holds each drive 16 ns, the
+    threshold bisects nine times), the two-core aim is missed by about 4%,
+    and patience stays with the pending row ci_time.
 
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the

@@ -47,7 +47,9 @@ build/signoff/kaods_core/spec/values.csv`. The Source column says whether a
 row's figure comes from the schematic, from a bench that simulates the
 extracted core (with the rest of its circuit as schematic), from the Python
 model fitted to block runs, from the logic in Icarus, or from the routed
-logic. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
+logic. Runs C10 (8 cores) and C11 (two cores) on another machine of the
+project's kind printed every row figure of this table again, to the digits
+shown. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
 and thr_n = 0.95 V. The four vco rows read the model bench's block runs at the
 model's band and code-15 tune since C9 (the vco bench, at band 3 and 0.55 V,
 gave 1.37 to 2.207 ns, 0.7222 to 1.154 V, 5.634 to 7.364% and 6.006 to 6.587%
@@ -110,7 +112,8 @@ steps"). Every run but the search is an ngspice of its own,
 up to three at a time, and the start-up and edge runs go beside the search at
 the first search's code (they run again if the search keeps another). The
 deck runs at nice -5, so that the chain, the longest chain of runs in the
-sign-off, goes ahead of the other benches on a busy machine. Its
+sign-off, goes ahead of the other benches on a busy machine; the start-up and
+edge runs beside the search go back to the default priority. Its
 other figures in run C3, with the extracted core (runs C4, with the
 restructured search logic, C7, with the skewed comparator latch, and CR1 and
 CR2 at tt and ss_hot, with the parallel steps, gave the same figures to the
@@ -280,6 +283,9 @@ run simulates the drawn core it says so; every other block is a schematic.
 | C7 | `.ci/run` on a clean clone, HOME empty | 7d4c967 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, 455.4 ps, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 315 s; 3116 s wall in all, the models configuration 3092 s wall and 19617 s CPU, the chain 1711 to 2137 s of CPU and 1960 to 2391 s of wall a corner; every other figure equal to C5's to four digits |
 | C9 | `.ci/run` on a clean clone, HOME empty, 8 cores | e9a07b5 | the results table; SIGNOFF OPEN for kaods (only cmp_decision fails, pending) and SIGNOFF PASS for kaods_core; the three planted faults caught in 623 s; 5760 s wall in all, the models configuration 5721 s of wall and 29524 s of CPU, the analog one 649 s of CPU; the chain 3063 to 3317 s of CPU a corner and up to 3921 s of wall (ff_cold), the model bench 7151 s of CPU over four corners, the core bench 4652 s, the threshold 2942 s; the estimate for two cores 15123 s, over CI's 7200 s; every figure equal to C7's but the vco rows |
 | CB0 | `signoff sim signoff/kaods.toml chain --corner tt --samples 0 -j 1` | d7564e4 (circuits and chain as at 7a0039b) | the chain at typical from the deck before its steps ran in parallel: every figure equal to C7's; 3246 s of CPU and 3260 s of wall (band table 434 s, tune curve 539 s, first search 447 s, points 130 s, search 1287 s, start-up and edges 420 s) |
+| C10 | `.ci/run` on a clean clone, HOME empty, alone on a second 8-core machine of the kind | 63afc68 | every row figure equal to C9's; SIGNOFF OPEN for kaods (only cmp_decision fails, pending), SIGNOFF PASS for kaods_core; faults 3 of 3 in 326 s; 2172 s wall; 13925 s of sign-off CPU (chain 1401 to 1809 s a corner and up to 1475 s of wall, model bench 721 to 986 s a corner and 954 to 1034 s of wall, core 2102 s, threshold 1540 s) |
+| C7A | `taskset -c 2-7 bash .ci/run` on a clean clone, HOME empty, at the same time as C11 on the other two cores | 7a0039b | the main of the third revision's red run, measured beside C10 on the same machine: green, 3355 s wall, about 17580 s of sign-off CPU (chain 1494 to 1968 s a corner and up to 2211 s of wall) |
+| C11 | `taskset -c 0,1 bash .ci/run` on a clean clone, HOME empty | d589f52 | the whole CI on two cores: rc 0, every figure in values.csv equal to C10's, faults 3 of 3 in 510 s; 7457 s wall, over CI's 7200 s; 13804 s of sign-off CPU against a printed estimate of 6916 s |
 | MV1 to MV3 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at tt (MV1), ss_hot (MV2), ss_cold and ff_cold (MV3) | ad65027 | the model bench with its start-up run at code 0: every earlier model figure unchanged (at tt the record is the same byte for byte as d7564e4's), 1276 to 2283 s of CPU a corner on a shared machine; the vco rows' figures from the model bench (README results from C9) |
 | FM1 | the model bench at tt in a copy with tests/faults/tail_bit3_units_on_bit2.patch | ad65027 | model_code_order -212.0 mV, so the fault is caught (vco_code_step 26.98% too) |
 | F1 to F4 | each planted fault's row bench at tt in a patched copy (core, tail_step, logic, and LVS after `make layout`) | 47c5307, d7564e4 | pout -18.17 dBm (caught), tail_settle 1.338 ns (the tail fault is not caught there, so it stays on the model), logic_bench 104 failures, LVS 3 against 4 npn13g2; each fault already sits on its cheapest row |
