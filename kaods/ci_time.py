@@ -235,10 +235,14 @@ def report(times_root, configurations, out=sys.stdout):
         say(f"Estimate for {CORES} cores: not known, without the time of {', '.join(unknown)}")
     else:
         cpu, steps = total(signoff_cpu), total(setup)
+        # A lower bound: it keeps both cores busy from start to end, while runs
+        # that wait on others (the planted faults, after the sign-off runs) leave
+        # one idle: run C11 on two cores took 7457 s where this said 6916 s.
         estimate = cpu.seconds / CORES + steps.seconds
-        verdict = "within" if estimate <= CI_SECONDS else "over"
-        say(f"Estimate for {CORES} cores: {cpu.seconds:.0f} s of sign-off CPU / {CORES} + {steps.seconds:.0f} s of "
-            f"install, build and pytest = {estimate:.0f} s, {verdict} CI's {CI_SECONDS} s")
+        verdict = "below" if estimate <= CI_SECONDS else "over"
+        say(f"Estimate for {CORES} cores, a lower bound with both cores busy throughout: {cpu.seconds:.0f} s of "
+            f"sign-off CPU / {CORES} + {steps.seconds:.0f} s of install, build and pytest = {estimate:.0f} s, "
+            f"{verdict} CI's {CI_SECONDS} s")
     if longest:
         run, name = longest
         say(f"Longest run: {name} {run.bench} {run.name}, {run.wall.text(' s')} of wall, "

@@ -110,7 +110,8 @@ def test_report_sums_and_estimate(tmp_path):
     text = report_text(tmp_path)
     assert re.search(r"kaods +det +sum of 2 runs +34 +30\n", text)
     # (1200 + 300) / 2 + 60 + 10 + 30
-    assert "= 850 s, within CI's 7200 s" in text
+    assert "a lower bound with both cores busy throughout" in text
+    assert "= 850 s, below CI's 7200 s" in text
     assert "report.json not read" in text
 
     (times / "pytest.time").unlink()
