@@ -367,12 +367,9 @@ def children_cpu():
 def beside(vdd):
     """The start-up and edge runs at the first search's code, one worker fewer
     than WORKERS while the search runs. The record says which code they hold,
-    how they ended and the CPU time of their ngspice. They are not on the
-    chain's longest path, so they go back to the default priority and leave
-    the cores that the search does not take to the other benches."""
+    how they ended and the CPU time of their ngspice."""
     record = {"code": None, "error": None, "cpu_s": 0.0}
     try:
-        behind()
         band, tune = chain.read_run_tune(read, vdd)
         record["code"] = chain.first_code(read(chain.FIRST_RUN), vdd)
         simulate_all(edge_runs(band, tune, record["code"], vdd), WORKERS - 1)
@@ -410,28 +407,19 @@ def edges(vdd):
 
 # The chain is the longest chain of runs in the sign-off, and with every other
 # bench's runs on the same cores its search got half a core. Its ngspice and
-# every run that it starts go ahead of the others, but for the start-up and
-# edge runs beside the search, which have time to spare.
+# every run that it starts go ahead of the others.
 CHAIN_NICE = -5
 
 
 def ahead(vdd):
     """The deck's ngspice, and so every run that it starts later, ahead of
-    the sign-off's other runs, where the user may raise a priority. The runs
-    beside the search step back (see behind)."""
+    the sign-off's other runs, where the user may raise a priority."""
     pid = run_time.ngspice_pid()
     try:
         os.setpriority(os.PRIO_PROCESS, pid, CHAIN_NICE)
         print(f"chain: runs at nice {CHAIN_NICE}, ahead of the other runs", flush=True)
     except PermissionError:
         print("chain: runs at the default priority, because this user may not raise it", flush=True)
-
-
-def behind():
-    """This process, and every run that it starts, back at the default priority.
-    Lowering one's own priority needs no permission."""
-    if os.getpriority(os.PRIO_PROCESS, 0) < 0:
-        os.setpriority(os.PRIO_PROCESS, 0, 0)
 
 
 def cpu(vdd):

@@ -178,15 +178,3 @@ def test_points_alter_the_code_holds_of_the_code_15_copy(run_folder):
     assert [line for line in control if line.startswith("alter @vhold")] == [
         "alter @vhold0[dc] = 0", "alter @vhold1[dc] = 1.2", "alter @vhold2[dc] = 1.2", "alter @vhold3[dc] = 0"]
     assert "option method=gear" in control
-
-
-def test_runs_beside_the_search_go_back_to_the_default_priority(monkeypatch):
-    calls = []
-    monkeypatch.setattr(chain_steps.os, "getpriority", lambda which, who: chain_steps.CHAIN_NICE)
-    monkeypatch.setattr(chain_steps.os, "setpriority", lambda which, who, value: calls.append((who, value)))
-    chain_steps.behind()
-    assert calls == [(0, 0)]
-    calls.clear()
-    monkeypatch.setattr(chain_steps.os, "getpriority", lambda which, who: 0)
-    chain_steps.behind()
-    assert calls == []

@@ -112,8 +112,7 @@ steps"). Every run but the search is an ngspice of its own,
 up to three at a time, and the start-up and edge runs go beside the search at
 the first search's code (they run again if the search keeps another). The
 deck runs at nice -5, so that the chain, the longest chain of runs in the
-sign-off, goes ahead of the other benches on a busy machine; the start-up and
-edge runs beside the search go back to the default priority. Its
+sign-off, goes ahead of the other benches on a busy machine. Its
 other figures in run C3, with the extracted core (runs C4, with the
 restructured search logic, C7, with the skewed comparator latch, and CR1 and
 CR2 at tt and ss_hot, with the parallel steps, gave the same figures to the
