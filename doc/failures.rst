@@ -476,12 +476,18 @@ Sign-off within CI's limits (unmet, three attempts)
     at most 1475 s, within half of their 60 minutes, but the model bench,
     which ran beside them at the default priority, took 954 to 1034 s of
     wall for 721 to 986 s of CPU (407 to 553 s of wall in C7A, without the
-    nice), past half of its 30 minutes. The start-up and edge runs beside the
-    search, which have time to spare, now go back to the default priority,
-    and the model bench uses no more workers than the CPUs it may use (two on
-    two cores); neither changes a figure.
+    nice), past half of its 30 minutes. The model bench now uses no more
+    workers than the CPUs it may use (two on two cores), which changes no
+    figure. An attempt to give it more of the machine put the start-up and
+    edge runs beside the search back at the default priority, since they
+    have time to spare: in run C12 (afcb2ec, 8 cores, alone) every figure was
+    the same, but the model bench took 1128 to 1243 s of wall and 835 to
+    1090 s of CPU, and the sign-off 15418 s of CPU, every run about 11 to
+    15% dearer than in C10 on the same machine. It gave the model bench
+    nothing that the machine's spread from run to run does not hide, so it
+    was taken out again (f6e256d).
 
-    Run C11 (d589f52, that change) is the whole .ci/run confined to two
+    Run C11 (d589f52, with both changes) is the whole .ci/run confined to two
     cores (`taskset -c 0,1`, clean clone, HOME empty): rc 0, every figure in
     values.csv equal to C10's, 13804 s of sign-off CPU, but 7457 s of wall,
     257 s over CI's 7200 s. The estimate that .ci/run prints (CPU over two
