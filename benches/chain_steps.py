@@ -33,8 +33,13 @@ SEARCH_VECTORS = ("v(tp) v(tn) v(rfout) i(vsup) v(vcc) v(en) v(done) v(fail) v(p
                   "v(xtop.tail) v(xtop.vdet) v(xtop.vrep) "
                   "@q.xtop.xvco.xq1.qnpn13g2[ie] @q.xtop.xvco.xq2.qnpn13g2[ie]")
 
-# ngspice processes at once, never more than the CPUs this process may use
-WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
+def workers(most):
+    """At most `most` ngspice at once, and never more than the CPUs this
+    process may use."""
+    return max(1, min(most, len(os.sched_getaffinity(0))))
+
+
+WORKERS = workers(3)
 
 # the start-up and edge runs beside the search: their lock, held while they
 # run, and their record

@@ -30,7 +30,7 @@ NS = 1e-9
 # halves the tail-bit fault's rerun at typical, which runs alone after the
 # sign-off runs, but the extra runs share the cores with the chains during the
 # sign-off, so CI's wall time stayed about the same.
-WORKERS = max(1, min(3, len(os.sched_getaffinity(0))))
+WORKERS = chain_steps.workers(3)
 # every analysis runs this far past the last time it needs, and is halted before
 HALT_PAST = 20e-12
 TANK_VECTORS = "v(tp) v(tn)"
