@@ -286,7 +286,8 @@ run simulates the drawn core it says so; every other block is a schematic.
 | C7A | `taskset -c 2-7 bash .ci/run` on a clean clone, HOME empty, at the same time as C11 on the other two cores | 7a0039b | the main of the third revision's red run, measured beside C10 on the same machine: green, 3355 s wall, about 17580 s of sign-off CPU (chain 1494 to 1968 s a corner and up to 2211 s of wall) |
 | C11 | `taskset -c 0,1 bash .ci/run` on a clean clone, HOME empty | d589f52 | the whole CI on two cores: rc 0, every figure in values.csv equal to C10's, faults 3 of 3 in 510 s; 7457 s wall, over CI's 7200 s; 13804 s of sign-off CPU against a printed estimate of 6916 s |
 | C12 | `.ci/run` on a clean clone, HOME empty, alone on the machine of C10 | afcb2ec | green, every figure in values.csv equal to C10's, faults 3 of 3 in 318 s; 2389 s wall, 15418 s of sign-off CPU (every run 11 to 15% dearer than in C10); with the runs beside the search at the default priority, the model bench 1128 to 1243 s of wall, so that change was taken out |
-| C13 | `.ci/run` on a clean clone, HOME empty, alone on the machine of C10 | f6e256d | the code as it stands: green, values.csv identical to C10's, SIGNOFF OPEN for kaods (only cmp_decision), SIGNOFF PASS for kaods_core, faults 3 of 3 in 304 s; 14609 s of sign-off CPU; chain 1491 to 1963 s of CPU and up to 1602 s of wall a corner, model bench 785 to 1057 s of CPU and 1002 to 1125 s of wall |
+| C13 | `.ci/run` on a clean clone, HOME empty, alone on the machine of C10 | f6e256d | green, values.csv identical to C10's, SIGNOFF OPEN for kaods (only cmp_decision), SIGNOFF PASS for kaods_core, faults 3 of 3 in 304 s; 14609 s of sign-off CPU; chain 1491 to 1963 s of CPU and up to 1602 s of wall a corner, model bench 785 to 1057 s of CPU and 1002 to 1125 s of wall |
+| C14 | `.ci/run` on a fresh clone with shared beside it, HOME empty, CI=true, alone on the machine of C10 | ba8a033 | the code as it stands: green in 2096 s, values.csv identical to C10's, SIGNOFF OPEN for kaods (only cmp_decision), SIGNOFF PASS for kaods_core, faults 3 of 3 in 289 s; 13410 s of sign-off CPU; chain 1346 to 1765 s of CPU and up to 1461 s of wall a corner, model bench 727 to 969 s of CPU and 966 to 1011 s of wall |
 | MV1 to MV3 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at tt (MV1), ss_hot (MV2), ss_cold and ff_cold (MV3) | ad65027 | the model bench with its start-up run at code 0: every earlier model figure unchanged (at tt the record is the same byte for byte as d7564e4's), 1276 to 2283 s of CPU a corner on a shared machine; the vco rows' figures from the model bench (README results from C9) |
 | FM1 | the model bench at tt in a copy with tests/faults/tail_bit3_units_on_bit2.patch | ad65027 | model_code_order -212.0 mV, so the fault is caught (vco_code_step 26.98% too) |
 | F1 to F4 | each planted fault's row bench at tt in a patched copy (core, tail_step, logic, and LVS after `make layout`) | 47c5307, d7564e4 | pout -18.17 dBm (caught), tail_settle 1.338 ns (the tail fault is not caught there, so it stays on the model), logic_bench 104 failures, LVS 3 against 4 npn13g2; each fault already sits on its cheapest row |
