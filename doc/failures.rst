@@ -323,19 +323,21 @@ Time step too small at the clock's corners
     crossings (slow_bcs and fast_wcs, run X1), in its gear run, and its
     clock is now the same smooth source.
 
-Rows drawn alike keep the centroid (open)
+Rows drawn alike keep the centroid
     The centroid pytest traces every npn13G2 unit of both pairs in the built
-    GDS to its bus and holds each pair's sides to equal counts, equal
-    centroids in x and y and equal mirrored counts. A script with ABBAABBA on
-    both rows, the example slip of the design review's third round (R33),
-    passes all of these. Each row is symmetric about the array's middle and
-    each side keeps four units a row, so a trial build of that script gave
-    equal centroids on both sides (x 20.3 um and y 0 for the doubler, x
-    -80.7 um and y 0 for the driver) and four mirrored units a side. What that slip loses
-    is the interleave between the rows, which a linear gradient does not see.
-    The planted row slip (AABBAABB over BAABBAAB) moves the p side 5.8 um in x
-    in both pairs and is refused. Holding the interleave too would need a
-    further rule, such as one unit of each side in every column.
+    GDS to its bus. Its first cut held each pair's sides to equal counts,
+    equal centroids in x and y and equal mirrored counts, and a script with
+    ABBAABBA on both rows (the example slip of the design review's third
+    round, R33) passed all of these: each row is symmetric about the array's
+    middle and each side keeps four units a row, so both centroids stay at x
+    20.3 um and y 0 for the doubler and x -80.7 um and y 0 for the driver.
+    That slip puts the p side in the outer columns of both rows, which a
+    linear gradient does not see but a quadratic one does. The trace now also
+    holds each side's spread, the mean squared distance of its units from the
+    pair's centroid, equal in x and y. The drawn core gives 176.61 um2 in x on
+    both sides of both pairs, and rows drawn alike give 210.25 against 142.97
+    um2 and are refused, like the planted row slip (AABBAABB over BAABBAAB),
+    which moves the p side 5.8 um in x in both pairs.
 
 Model
 -----

@@ -10,6 +10,7 @@ import klayout.db as db
 TOP_CELL = "kaods_core"
 UNIT_CELL = "npn13G2"
 GRID = 0.005  # um, the kit's drawing grid
+SPREAD_TOLERANCE = 1e-3  # um2, far below one grid step of one unit
 
 METALS = ("Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1", "TopMetal2")
 CUTS = ("Via1", "Via2", "Via3", "Via4", "TopVia1", "TopVia2")
@@ -166,17 +167,26 @@ def mean(values):
     return round(sum(values) / len(values), 6) + 0.0 if values else None
 
 
+def spread(values, centre):
+    return round(sum((value - centre) ** 2 for value in values) / len(values), 6) + 0.0 if values else None
+
+
 def summary(units):
-    """Count, centroid and mirrored count of each side of each pair."""
+    """Count, centroid, spread and mirrored count of each side of each pair.
+    The spread is the mean squared distance from the whole pair's centroid."""
     table = {}
     for pair in PAIRS:
         for side in SIDES:
             group = [unit for unit in units if unit.pair == pair and unit.side == side]
-            count = len(group)
+            whole = [unit for unit in units if unit.pair == pair]
+            centre_x = mean([unit.x for unit in whole]) or 0.0
+            centre_y = mean([unit.y for unit in whole]) or 0.0
             table[pair, side] = {
-                "count": count,
+                "count": len(group),
                 "x": mean([unit.x for unit in group]),
                 "y": mean([unit.y for unit in group]),
+                "spread_x": spread([unit.x for unit in group], centre_x),
+                "spread_y": spread([unit.y for unit in group], centre_y),
                 "mirrored": sum(unit.mirrored for unit in group),
             }
     return table
@@ -196,6 +206,13 @@ def faults(units):
         for axis in ("x", "y"):
             if abs(p[axis] - n[axis]) >= GRID:
                 found.append(f"{pair}: centroid {axis} {p[axis]:.4f} um on p against {n[axis]:.4f} um on n")
+
+        # Equal spreads keep a quadratic gradient off the pair as well. Two rows
+        # drawn alike keep both centroids but put one side's units further out.
+        for axis in ("x", "y"):
+            key = f"spread_{axis}"
+            if abs(p[key] - n[key]) >= SPREAD_TOLERANCE:
+                found.append(f"{pair}: spread {axis} {p[key]:.4f} um2 on p against {n[key]:.4f} um2 on n")
         if p["mirrored"] != n["mirrored"]:
             found.append(f"{pair}: {p['mirrored']} mirrored units on p against {n['mirrored']} on n")
     return found

@@ -14,6 +14,7 @@ ROOT = Path(__file__).resolve().parents[1]
 GDS = ROOT / "build" / "layout" / "kaods_core.gds"
 SCRIPT = ROOT / "layout" / "kaods_core.py"
 SLIPPED_ROW = ROOT / "tests" / "faults" / "layout_row_slipped.patch"
+ROWS_ALIKE = ROOT / "tests" / "faults" / "layout_rows_alike.patch"
 
 
 @pytest.fixture(scope="module")
@@ -27,7 +28,7 @@ def test_both_pairs_hold_their_common_centroid(built):
     table = summary(built)
     for (pair, side), figures in sorted(table.items()):
         print(f"{pair} {side}: {figures['count']} units, centroid ({figures['x']:.3f}, {figures['y']:.3f}) um, "
-              f"{figures['mirrored']} mirrored")
+              f"spread ({figures['spread_x']:.3f}, {figures['spread_y']:.3f}) um2, {figures['mirrored']} mirrored")
     assert faults(built) == []
 
 
@@ -55,8 +56,16 @@ def build_copy(folder, patch):
 def test_slipped_row_is_refused(tmp_path):
     found = faults(trace(build_copy(tmp_path, SLIPPED_ROW)))
     print("\n".join(found))
+    moved = sorted(line.split(":")[0] for line in found if "centroid x" in line)
+    assert moved == ["doubler", "driver"]
+    assert not any("centroid y" in line or "units on" in line or "mirrored" in line for line in found)
+
+
+def test_rows_drawn_alike_are_refused(tmp_path):
+    found = faults(trace(build_copy(tmp_path, ROWS_ALIKE)))
+    print("\n".join(found))
     assert sorted(line.split(":")[0] for line in found) == ["doubler", "driver"]
-    assert all("centroid x" in line for line in found)
+    assert all("spread x" in line for line in found)
 
 
 # mutated copies of the built GDS
