@@ -47,9 +47,8 @@ Ikick tp tn pwl(0 0 20p 0 25p {kick} 35p {kick} 40p 0)
 Xtop rfout tp tn vcc 0 iref vtune b0 b1 b2 thr_p thr_n clk code0 code1 code2 code3 pd dec kaods_top
 Rload rfout 0 50
 
-.control
-set num_threads=1
-save v(tp) v(tn) v(vtune) v(b0) v(b1) v(b2)
+* every net of the thin-oxide devices that the post script reads
+.save v(tp) v(tn) v(vtune) v(b0) v(b1) v(b2)
 + v(xtop.xband.p0) v(xtop.xband.n0) v(xtop.xband.p1) v(xtop.xband.n1) v(xtop.xband.p2) v(xtop.xband.n2)
 + v(xtop.xvco.gp) v(xtop.xvco.gn)
 + v(xtop.tail) v(xtop.xtail.line) v(xtop.xtail.pdb)
@@ -61,9 +60,15 @@ save v(tp) v(tn) v(vtune) v(b0) v(b1) v(b2)
 + v(xtop.xtail.s2d) v(xtop.xtail.s3a) v(xtop.xtail.s3b) v(xtop.xtail.s3c) v(xtop.xtail.s3d) v(xtop.xtail.s3e)
 + v(xtop.xtail.s3f) v(xtop.xtail.s3g) v(xtop.xtail.s3h)
 
+.control
+set num_threads=1
+
 * the varactors' highest gate to channel is at the top of the tune range
 tran $&step $&stop 0 $&step
 write ratings_tune0v9.raw
+
+* a second transient in one session stopped at its first point without a reset
+reset
 alter vtune dc = $&tune_low
 tran $&step $&stop 0 $&step
 write ratings_tune0v2.raw
