@@ -5,6 +5,10 @@ KAODS ratings: thin-oxide terminal peaks on the tank at code 15
 .include $ROOT/cells/top/kaods_top.spice
 .include $PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
+* Band 0 swings most at code 15 at ff_cold and ss_cold, over every band at both
+* tune ends (runs RT1 and RT2). At a 0.5 ps step the peak read 8 mV lower than
+* at 1 ps at ff_cold (runs RT3 and RT5). The swing still falls by about 1% over
+* the window, so the peak is read slightly high.
 .param band=0 tune_low=0.2 tune_high=0.9 step=1p stop=2.6n
 .param kick=8m
 .csparam step={step} stop={stop} tune_low={tune_low}
