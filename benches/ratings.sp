@@ -67,7 +67,8 @@ Rload rfout 0 50
 .control
 set num_threads=1
 
-* the varactors' highest gate to channel is at the top of the tune range
+* The varactors peak at the top of the tune range, the band switches at the
+* bottom, where the swing is larger.
 tran $&step $&stop 0 $&step
 write ratings_tune0v9.raw
 

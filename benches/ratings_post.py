@@ -194,7 +194,7 @@ def check_settings(data, found, tune, vdd, start):
     measured = float(np.mean(data["v(vtune)"][inside]))
     if abs(measured - tune) > TUNE_TOLERANCE:
         raise RatingsError(f"vtune reads {measured:.3f} V where {tune} V was set")
-    gates = {nets["gate"] for kind, _, nets in found if kind == "tail" and "en" in nets["gate"].rsplit(".", 1)[-1]}
+    gates = {nets["gate"] for kind, _, nets in found if kind == "tail" and re.search(r"\.en\d+$", nets["gate"])}
     if not gates:
         raise RatingsError("no tail switch gates on an enable")
     for gate in sorted(gates):

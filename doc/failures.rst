@@ -166,6 +166,32 @@ Code step and start-up at code 0 (mended)
     2.50 ns at ss_hot (vco bench with 60 uA units, outside CI), and the
     65 uA units to 7.4% and 2.21 ns.
 
+Thin oxide at the off band switches (mended)
+    Code 15 is the search's reset and fail value, so a chip with en low rests
+    at the largest swing. The off switches' drains sat at vcc through the
+    inverted bit, and the swing coupled onto them through the MIM caps. The
+    ratings bench (code 15, vtune 0.2 and 0.9 V) read 1.82 V between the
+    bit-2 switch's source and bulk at ff_cold in band 0 at vtune 0.2 V (run
+    RT1), against the 1.5 V to which we hold sg13_lv devices, and 1.46 V at
+    ss_cold (run RT2). Over every band at code 15, band 0 swings most at
+    both corners (1.354 and 1.040 V differential peak), so the bench runs
+    band 0. The bit inverters now run from a line inside the band bank that
+    two stacked NMOS diodes hold at 0.86 to 0.89 V over the corners (an
+    operating point of the line alone), and the off drains sit there. The line stays inside kaods_band because a new port
+    on it or on kaods_bias would change every bench that instantiates them.
+    The peak falls to 1.378 V at ff_cold (run RT3), 1.274 V at ss_cold (run
+    RT4), 1.310 V at tt and 1.229 V at ss_hot (run RT6), each time on the
+    bit-2 switch at vtune 0.2 V. The swing is unchanged (1.351 V at
+    ff_cold). The varactors reach 1.11 V gate to channel at vtune 0.9 V, and
+    the tail's switches 1.34 V gate to bulk with their gates at vcc, both at
+    ff_cold. Band 0 is still the worst band after the change, and in the
+    other bands at ff_cold the on switches' gates set 1.36 to 1.37 V (runs
+    RT9 and RT10). The model bench gives a smallest tuning range of 6.23 and
+    6.81%, a full scale of 1.082 and 0.746 V, a largest code step of 6.34 and
+    6.38% and a start-up at code 0 of 1.16 and 1.54 ns at ff_cold and
+    ss_cold (runs RT7 and RT8), and band steps of 1.7 to 2.3% at vtune 0.2 V
+    at ff_cold. All figures are from the schematic, with the extracted core.
+
 Driver and doubler
 ------------------
 
