@@ -190,7 +190,10 @@ Thin oxide at the off band switches (mended)
     6.81%, a full scale of 1.082 and 0.746 V, a largest code step of 6.34 and
     6.38% and a start-up at code 0 of 1.16 and 1.54 ns at ff_cold and
     ss_cold (runs RT7 and RT8), and band steps of 1.7 to 2.3% at vtune 0.2 V
-    at ff_cold. All figures are from the schematic, with the extracted core.
+    at ff_cold. The chain at ff_cold, the corner with the smallest band
+    margin, keeps band 6 and code 1, with a band margin of 508.1 MHz, a VCO
+    amplitude of 0.640 V, 24.092 GHz and 2.22 dBm at the output (run RT11).
+    All figures are from the schematic, with the extracted core.
 
 Driver and doubler
 ------------------
