@@ -249,3 +249,32 @@ built.
        the third, and the whole .ci/run on two cores was green but took
        7457 s against CI's 7200 s, so ci_time stays pending with its figures
        (design failures, "Sign-off within CI's limits")
+   * - R29, R39
+     - the band bank's off switches sit at vcc and the tank swing couples
+       onto their drains, so an sg13_lv device sees more than 1.5 V at code
+       15, the reset and fail value
+     - continuous stress on thin oxide above the kit's 1.5 V
+     - the bit inverters of the band bank run from a line that two NMOS
+       diodes hold at 0.86 to 0.89 V, so the off drains sit there; a
+       ratings bench runs the whole circuit at code 15 in band 0 (the band
+       that swings most at ff_cold and ss_cold) at vtune 0.2 and 0.9 V and
+       prints the peak between any two terminals of every sg13_lv device on
+       a tank node; own row thin_oxide at 1.5 V or less
+     - ratings bench before the change 1.819 V at ff_cold (run RT1), after
+       it 1.310, 1.274, 1.229 and 1.378 V at tt, ss_cold, ss_hot and
+       ff_cold (runs RT3, RT4, RT6, schematic with the extracted core); the
+       chain at ff_cold keeps a band margin of 508.1 MHz (run RT11)
+   * - R33
+     - LVS merges parallel units, so a slip in the layout script's rows
+       passes DRC and LVS
+     - the common centroid that fund_rej_mc relies on is unguarded
+     - a pytest traces every npn13G2 unit of both drawn pairs in the built
+       GDS through the metal and via layers to its bus (driver collectors to
+       dcp and dcn, doubler bases to dbp and dbn) and holds each pair's
+       sides to equal counts, centroids, spreads about the pair's centroid
+       in x and y, and mirrored counts
+     - tests/test_centroid.py on the built GDS (8 units a side, 4 mirrored,
+       equal centroids and spreads in both pairs); two planted patches, a
+       row moved by one place (the centroid moves 5.8 um in x) and both rows
+       drawn ABBAABBA (equal centroids, spreads of 210.25 against 142.97
+       um2), are both refused, while LVS still matches the first

@@ -177,8 +177,9 @@ Thin oxide at the off band switches (mended)
     both corners (1.354 and 1.040 V differential peak), so the bench runs
     band 0. The bit inverters now run from a line inside the band bank that
     two stacked NMOS diodes hold at 0.86 to 0.89 V over the corners (an
-    operating point of the line alone), and the off drains sit there. The line stays inside kaods_band because a new port
-    on it or on kaods_bias would change every bench that instantiates them.
+    operating point of the line alone), and the off drains sit there. The
+    line stays inside kaods_band because a new port on it or on kaods_bias
+    would change every bench that instantiates them.
     The peak falls to 1.378 V at ff_cold (run RT3), 1.274 V at ss_cold (run
     RT4), 1.310 V at tt and 1.229 V at ss_hot (run RT6), each time on the
     bit-2 switch at vtune 0.2 V. The swing is unchanged (1.351 V at
