@@ -295,3 +295,8 @@ run simulates the drawn core it says so; every other block is a schematic.
 | CH1, CT1 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1 --at choose_only=1` with trial steps | 6d5cc9e and trials | the choosing steps trapezoidal (curve too) and the first search at 4 ps: the curve read 6.5 MHz high at tt, vtune_run moved 0.8 to 1.7 mV, and the 4 ps first search stopped at ff_cold; which led to the gear finding |
 | CH2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1 --at choose_only=1` at every corner, two workers | d6e44d4 | band 4 / 3 / 3 / 6, vtune_code15 0.61080 / 0.63389 / 0.54200 / 0.58729 V, first code 2 / 6 / 6 / 1, vtune_run 0.57701 / 0.62447 / 0.53732 / 0.55798 V at tt, ss_cold, ss_hot and ff_cold: C7's choices; 1206 to 1480 s of CPU a corner |
 | CR1, CR2 | `signoff sim signoff/kaods.toml chain --corner C --samples 0 -j 1` at tt and ss_hot | 66562b6 (CR1), d6e44d4 (CR2) | every chain figure equal to C7's at tt and ss_hot; 3593 and 3245 s of CPU and 2280 and 2284 s of wall on a shared machine, the search 1514 and 1658 s of it |
+| RT1, RT2 | `signoff sim signoff/kaods.toml ratings --corner C --samples 0 -j 1 --at band=B` for every band at ff_cold (RT1) and ss_cold (RT2) | 72a3e6a, deck as at 9c325d4 | the off drains at vcc: band 0 swings most (1.354 and 1.040 V) and gives 1.819 V (bit-2 switch, source to bulk, vtune 0.2 V) at ff_cold and 1.462 V at ss_cold, against 1.5 V |
+| RT3 to RT6 | `signoff sim signoff/kaods.toml ratings --corner C --samples 0 -j 1` at ff_cold (RT3), ss_cold (RT4), ff_cold with `--at step=0.5e-12` (RT5), tt and ss_hot (RT6) | 9c325d4 | the off drains on their 0.9 V line: 1.378, 1.274, 1.310 and 1.229 V at ff_cold, ss_cold, tt and ss_hot; 1.370 V at a 0.5 ps step, so 1 ps stays; 35 to 63 s of CPU a corner |
+| RT7, RT8 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at ff_cold and ss_cold | e4c45a7 | after the off-drain line: tune range 6.233 and 6.811%, full scale 1.082 and 0.746 V, code step 6.34 and 6.38%, start-up at code 0 1.164 and 1.541 ns |
+| RT9, RT10 | the ratings bench at every band, ff_cold and ss_cold | 0d51c45 | band 0 still the worst band (1.378 and 1.274 V); in the other bands the on switches' gates set 1.36 to 1.37 V at ff_cold |
+| RT11 | `signoff sim signoff/kaods.toml chain --corner ff_cold --samples 0 -j 1` | 0d51c45 | band 6, code 1, band margin 508.1 MHz, 24.092 GHz, vco_amp 0.640 V, pout 2.22 dBm, 30.15 mW (output stage as before); 1638 s of CPU |
