@@ -37,9 +37,10 @@ Rload rfout 0 50
 
 .control
 set num_threads=1
-save v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
+* bp, bn and et are nets of the drawn top cell and keep their names in the extraction
+save v(tp) v(tn) v(out) v(rfout) v(dbp) v(dbn) v(dcp) v(dcn) v(xcore.bp) v(xcore.bn) v(xcore.et) i(vcore)
 tran 0.5p 32n 0 1p
-write core.raw v(tp) v(tn) v(out) v(rfout) v(dbp) i(vcore)
+write core.raw v(tp) v(tn) v(out) v(rfout) v(dbp) v(dbn) v(dcp) v(dcn) v(xcore.bp) v(xcore.bn) v(xcore.et) i(vcore)
 shell python3 $ROOT/benches/run_time.py
 .endc
 .end

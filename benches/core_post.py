@@ -3,6 +3,8 @@
 import os
 import sys
 
+import numpy as np
+
 sys.path.insert(0, os.getcwd())
 
 from kaods import measure, raw, spectrum  # noqa: E402
@@ -19,6 +21,7 @@ def figures(t, data, stop):
     if abs(tw[-1] - stop) > 0.05 / F_DRIVE:
         raise SystemExit(f"no time point near {stop:.4g} s")
     start = stop - CYCLES / F_DRIVE
+    inside = tw >= start
 
     # output tones over the last whole cycles of this drive
     freqs, amps = spectrum.spectrum(tw, data["v(rfout)"][keep], F_DRIVE, CYCLES)
@@ -33,9 +36,18 @@ def figures(t, data, stop):
     vin = data["v(tp)"][keep] - data["v(tn)"][keep]
     base_freqs, base_amps = spectrum.spectrum(tw, data["v(dbp)"][keep], F_DRIVE, CYCLES)
 
+    # both pairs' saturation: lowest collector-emitter and most forward base-collector
+    def wave(name):
+        return data[f"v({name})"][keep][inside]
+
+    out = wave("out")
+    doubler_vbc = np.maximum(wave("dbp"), wave("dbn")) - out
+    emitter = wave("xcore.et")
+    driver_vce = np.minimum(wave("dcp"), wave("dcn")) - emitter
+    driver_vbc = np.maximum(wave("xcore.bp") - wave("dcp"), wave("xcore.bn") - wave("dcn"))
+
     # supply current as the DC bin, so the uneven time steps carry no weight
     _, supply = spectrum.spectrum(tw, -data["i(vcore)"][keep], F_DRIVE, CYCLES)
-    inside = tw >= start
 
     return {
         "pout": spectrum.dbm(second),
@@ -48,6 +60,10 @@ def figures(t, data, stop):
         "vin": measure.peak_amplitude(tw, vin, start, stop),
         "base": spectrum.tone(base_freqs, base_amps, F_DRIVE),
         "idc": float(supply[0]),
+        "doubler_vce": float(out.min()),
+        "doubler_vbc": float(doubler_vbc.max()),
+        "driver_vce": float(driver_vce.min()),
+        "driver_vbc": float(driver_vbc.max()),
     }
 
 
@@ -72,6 +88,10 @@ def main():
         "spur_dbc": measure.worst([d["spur"] for d in both], "max"),
         "pdc_mw": vdd * high["idc"] * 1e3,
         "vce_peak_v": measure.worst([d["vce"] for d in both], "max"),
+        "doubler_vce_min_v": measure.worst([d["doubler_vce"] for d in both], "min"),
+        "doubler_vbc_fwd_v": measure.worst([d["doubler_vbc"] for d in both], "max"),
+        "driver_vce_min_v": measure.worst([d["driver_vce"] for d in both], "min"),
+        "driver_vbc_fwd_v": measure.worst([d["driver_vbc"] for d in both], "max"),
         "vin_lo_v": low["vin"],
         "vin_hi_v": high["vin"],
         "vbase_lo_v": low["base"],
