@@ -1,17 +1,24 @@
-* kaods_outnet: 24 GHz collector tank, L-section with a 48 GHz block and trap, 50 ohm port
+* kaods_outnet: 24 GHz collector tank, L-section with 48 and 72 GHz traps, 50 ohm port
 
 .subckt kaods_outnet out rfout vcc gnd
 
 * shunt coil and its feed
-* The 62 ohm feed is the output limiter. At high drive the doubler's DC current
-* pulls the collector DC down and the collectors clip near 0.2 V, which keeps the
-* collector peak under 1.6 V at ff_cold while ss_hot still swings freely.
+* 19 ohm rsil, with the coil's own 13.6 ohm, puts the collectors near 0.85 V at ss_hot
+* and 0.8 V at ff_cold under drive. It still ballasts the doubler, which has no emitter
+* degeneration and runs away thermally at ff_cold with no series resistance at all.
 * The 1.2 pF bypass keeps the feed's reactance out of the tank.
 * L_out must stay near 0.9 nH. At 1.12 nH and above, with the port trap in place,
 * the core rang at 40 GHz in common mode with no drive at ff_cold (quiet bench).
 XLout out nfeed kaods_lout l=0.9n
-XRfeed vcc nfeed gnd rsil w=2u l=16.74u
+XRfeed vcc nfeed gnd rsil w=6u l=15u
 XCfeed nfeed gnd cap_cmim w=28u l=28u
+
+* collector 48 GHz trap
+* Shorts the doubler's fourth harmonic at the collectors (0.3 nH, 36.3 fF). Without it the
+* 48 GHz swing adds about 0.3 V to the collector peak at ff_cold and pushes the collector
+* minimum toward saturation. At 24 GHz it is about 48 fF of tank capacitance.
+XLct out nct kaods_ltrap l=0.3n
+XCct nct gnd cap_cmim w=4.87u l=4.87u
 
 * series arm
 * 200 fF in series with a parallel block resonant at 48.25 GHz (0.3 nH, 36.3 fF).
@@ -22,10 +29,23 @@ XCser out nser cap_cmim w=11.5u l=11.5u
 XLbl nser rfout kaods_ltrap l=0.3n
 XCbl nser rfout cap_cmim w=4.87u l=4.87u
 
-* port trap
+* 48 GHz port trap
 * Series resonant at 48.25 GHz (0.3 nH, 36.3 fF) across the 50 ohm port. At
 * 24 GHz it is a 48 fF shunt cap, the shunt arm of the low-pass section.
 XLtp rfout ntp kaods_ltrap l=0.3n
 XCtp ntp gnd cap_cmim w=4.87u l=4.87u
+
+* 72 GHz port trap
+* Series resonant at 72.4 GHz (0.2 nH, 21 fF plus the 3 fF wire load at its middle node)
+* for the output's third harmonic. At 24 GHz it adds about 27 fF across the port.
+XLt72 rfout nt72 kaods_ltrap72 l=0.2n
+XCt72 nt72 gnd cap_cmim w=3.7u l=3.7u
+
+* estimated wire loads
+Cwser nser gnd 5f
+Cwport rfout gnd 5f
+Cwtp ntp gnd 3f
+Cwt72 nt72 gnd 3f
+Cwct nct gnd 3f
 
 .ends kaods_outnet
