@@ -15,6 +15,24 @@ CYCLES = 48
 VDD_KEY = "SIGNOFF_VDD"
 
 
+# The driver's bases and emitters are nets of the drawn top cell and keep their names
+# in the extraction, so they are read inside the core instance.
+SATURATION_NODES = ("out", "dbp", "dbn", "dcp", "dcn", "xcore.bp", "xcore.bn", "xcore.et")
+
+
+def saturation(nodes):
+    """Lowest collector-emitter and highest forward base-collector voltage of each pair."""
+    out = nodes["out"]
+    driver_vce = np.minimum(nodes["dcp"], nodes["dcn"]) - nodes["xcore.et"]
+    driver_vbc = np.maximum(nodes["xcore.bp"] - nodes["dcp"], nodes["xcore.bn"] - nodes["dcn"])
+    return {
+        "doubler_vce": float(out.min()),
+        "doubler_vbc": float((np.maximum(nodes["dbp"], nodes["dbn"]) - out).max()),
+        "driver_vce": float(driver_vce.min()),
+        "driver_vbc": float(driver_vbc.max()),
+    }
+
+
 def figures(t, data, stop):
     keep = t <= stop + 1e-15
     tw = t[keep]
@@ -36,15 +54,8 @@ def figures(t, data, stop):
     vin = data["v(tp)"][keep] - data["v(tn)"][keep]
     base_freqs, base_amps = spectrum.spectrum(tw, data["v(dbp)"][keep], F_DRIVE, CYCLES)
 
-    # both pairs' saturation: lowest collector-emitter and most forward base-collector
-    def wave(name):
-        return data[f"v({name})"][keep][inside]
-
-    out = wave("out")
-    doubler_vbc = np.maximum(wave("dbp"), wave("dbn")) - out
-    emitter = wave("xcore.et")
-    driver_vce = np.minimum(wave("dcp"), wave("dcn")) - emitter
-    driver_vbc = np.maximum(wave("xcore.bp") - wave("dcp"), wave("xcore.bn") - wave("dcn"))
+    # both pairs' saturation over the same cycles
+    nodes = {name: data[f"v({name})"][keep][inside] for name in SATURATION_NODES}
 
     # supply current as the DC bin, so the uneven time steps carry no weight
     _, supply = spectrum.spectrum(tw, -data["i(vcore)"][keep], F_DRIVE, CYCLES)
@@ -60,10 +71,7 @@ def figures(t, data, stop):
         "vin": measure.peak_amplitude(tw, vin, start, stop),
         "base": spectrum.tone(base_freqs, base_amps, F_DRIVE),
         "idc": float(supply[0]),
-        "doubler_vce": float(out.min()),
-        "doubler_vbc": float(doubler_vbc.max()),
-        "driver_vce": float(driver_vce.min()),
-        "driver_vbc": float(driver_vbc.max()),
+        **saturation(nodes),
     }
 
 

@@ -237,6 +237,46 @@ Via arrays and a missed bus in the first drawing (mended)
     doubler port stack touched the dbn bus only at a corner and LVS found dbn
     without devices. The port strap now spans the bus.
 
+Both pairs in hard saturation (driver mended, doubler open at ff_cold, five attempts)
+    The 62 ohm feed held the doubler's collectors at 0.50 to 0.69 V DC, so
+    both pairs ran in hard saturation at ff_cold on the extracted core: the
+    doubler at VCE 0.18 V with its base-collector junction 0.81 V forward, the
+    driver at VCE 0.12 V and 0.66 V forward (run OS1). The core bench now
+    prints both pairs' lowest VCE and forward base-collector peak, and the
+    project holds the forward peak at 0.5 V or less.
+
+    A 1:1.41 T1 with the old inductance (0.6 and 1.2 nH halves) made things
+    worse. The primary resonated, the driver's collectors swung 0.66 to
+    0.77 V and the doubler's bases pulled dbct down to 0.06 V (driver 0.64 to
+    0.83 V forward, run OS2). A smaller primary keeps the driver's load low
+    enough that its swing follows the tail current. With 0.35 and 0.7 nH halves
+    the driver stayed within 0.40 to 0.50 V (run OS2D).
+
+    Feeds of 25 to 40 ohm, with the driver tail cut to 50 or 60%, let the
+    doubler run away thermally at ff_cold (34 to 42 mW of core power and
+    -18 dBm at the high drive, runs OS2A to OS2C). The feed resistor is the
+    doubler's only ballast, because the replica holds dbct at the cold
+    ambient's VBE while the driven units heat up. 19 ohm with the coil's
+    13.6 ohm still holds it.
+
+    The 48 GHz swing at the collectors (0.32 V at ff_cold, run OS2D) took the
+    collector peak to 1.73 V, so a series 48 GHz trap now sits at the
+    collectors. It costs about 2 dB at ss_hot (-6.45 dBm, run OS2F), which the
+    1:1.72 step-up wins back (-4.29 dBm, run OS3). A replica feed of 2 kohm
+    instead of 260 ohm, to let the doubler's base current pull dbct down at
+    high drive, moved the doubler's forward peak at ff_cold from 0.72 to
+    0.71 V (run OS2I). A 1:1.94 T1 gave 0.68 V but ran away at the high drive
+    (run OS2J1).
+
+    The driver now stays within 0.36 to 0.44 V forward and the doubler within
+    0.48 V at ss_hot, but the doubler reaches 0.72 V forward at ff_cold
+    (run OS3, extracted core). Its 24 GHz current at ff_cold and the high
+    drive is about 8 dB above that at ss_hot and the low drive, because the
+    doubler idles near class B and its output is steep in drive, while the
+    collector window is about 1 V wide. Emitter ballast in the drawn doubler,
+    a flatter driver (see the drive flatness above) or a doubler bias that
+    falls at cold are the routes left.
+
 Benches
 -------
 
