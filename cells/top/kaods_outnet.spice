@@ -3,14 +3,15 @@
 .subckt kaods_outnet out rfout vcc gnd
 
 * shunt coil and its feed
-* 19 ohm rsil, with the coil's own 13.6 ohm, puts the collectors near 0.85 V at ss_hot
-* and 0.8 V at ff_cold under drive. It still ballasts the doubler, which has no emitter
-* degeneration and runs away thermally at ff_cold with no series resistance at all.
+* 30 ohm rsil, with the coil's own 13.6 ohm, ballasts the doubler, which has no emitter
+* degeneration. With 19 ohm a kick at the T1 tap under full drive at ff_cold moved the
+* doubler to a hotter state that it did not leave (quiet decay 1.6 dB), and with 25 to
+* 40 ohm and the old T1 it ran away thermally.
 * The 1.2 pF bypass keeps the feed's reactance out of the tank.
 * L_out must stay near 0.9 nH. At 1.12 nH and above, with the port trap in place,
 * the core rang at 40 GHz in common mode with no drive at ff_cold (quiet bench).
 XLout out nfeed kaods_lout l=0.9n
-XRfeed vcc nfeed gnd rsil w=6u l=15u
+XRfeed vcc nfeed gnd rsil w=6u l=24u
 XCfeed nfeed gnd cap_cmim w=28u l=28u
 
 * collector 48 GHz trap
