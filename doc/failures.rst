@@ -237,7 +237,7 @@ Via arrays and a missed bus in the first drawing (mended)
     doubler port stack touched the dbn bus only at a corner and LVS found dbn
     without devices. The port strap now spans the bus.
 
-Both pairs in hard saturation (driver mended, doubler open at ff_cold, five attempts)
+Both pairs in hard saturation (driver mended, doubler open, six attempts)
     The 62 ohm feed held the doubler's collectors at 0.50 to 0.69 V DC, so
     both pairs ran in hard saturation at ff_cold on the extracted core: the
     doubler at VCE 0.18 V with its base-collector junction 0.81 V forward, the
@@ -249,15 +249,14 @@ Both pairs in hard saturation (driver mended, doubler open at ff_cold, five atte
     worse. The primary resonated, the driver's collectors swung 0.66 to
     0.77 V and the doubler's bases pulled dbct down to 0.06 V (driver 0.64 to
     0.83 V forward, run OS2). A smaller primary keeps the driver's load low
-    enough that its swing follows the tail current. With 0.35 and 0.7 nH halves
-    the driver stayed within 0.40 to 0.50 V (run OS2D).
+    enough that its swing follows the tail current. With 0.35 and 0.7 nH
+    halves the driver stayed within 0.40 to 0.50 V (run OS2D).
 
     Feeds of 25 to 40 ohm, with the driver tail cut to 50 or 60%, let the
     doubler run away thermally at ff_cold (34 to 42 mW of core power and
     -18 dBm at the high drive, runs OS2A to OS2C). The feed resistor is the
-    doubler's only ballast, because the replica holds dbct at the cold
-    ambient's VBE while the driven units heat up. 19 ohm with the coil's
-    13.6 ohm still holds it.
+    doubler's only ballast, because the replica holds dbct at the ambient's
+    VBE while the driven units heat up.
 
     The 48 GHz swing at the collectors (0.32 V at ff_cold, run OS2D) took the
     collector peak to 1.73 V, so a series 48 GHz trap now sits at the
@@ -266,16 +265,38 @@ Both pairs in hard saturation (driver mended, doubler open at ff_cold, five atte
     instead of 260 ohm, to let the doubler's base current pull dbct down at
     high drive, moved the doubler's forward peak at ff_cold from 0.72 to
     0.71 V (run OS2I). A 1:1.94 T1 gave 0.68 V but ran away at the high drive
-    (run OS2J1).
+    (run OS2J1). A replica with twice the current and a divider under dbct
+    (2.6 and 15 kohm), so that dbct sits at 0.85 of the replica's VBE and
+    falls further at cold, gave 0.73 V (run OS2L1).
 
-    The driver now stays within 0.36 to 0.44 V forward and the doubler within
-    0.48 V at ss_hot, but the doubler reaches 0.72 V forward at ff_cold
-    (run OS3, extracted core). Its 24 GHz current at ff_cold and the high
-    drive is about 8 dB above that at ss_hot and the low drive, because the
-    doubler idles near class B and its output is steep in drive, while the
-    collector window is about 1 V wide. Emitter ballast in the drawn doubler,
-    a flatter driver (see the drive flatness above) or a doubler bias that
-    falls at cold are the routes left.
+    With a 19 ohm feed the quiet bench failed at ff_cold (decay 1.6 dB, run
+    OS4). A kick at the T1 secondary tap under full drive left the doubler
+    in a hotter state with its collectors 0.1 V lower, and it had not come
+    back 6 ns later. The feed is 30 ohm now (decay 33 dB, run OS4Q30), which
+    moves the doubler at ss_hot from 0.48 to 0.54 V forward (run OS5).
+
+    The driver now stays within 0.5 V forward at every corner, but the
+    doubler does not. On the extracted core (run OS7) the worse drive gives:
+
+    ======== ========== =============== ============== ===============
+    Corner   pout (dBm) doubler fwd (V) driver fwd (V) doubler VCE (V)
+    ======== ========== =============== ============== ===============
+    tt       1.18       0.64            0.41           0.31
+    ss_cold  -1.29      0.68            0.35           0.32
+    ss_hot   -4.33      0.54            0.36           0.38
+    ff_cold  2.36       0.73            0.46           0.25
+    ======== ========== =============== ============== ===============
+
+    The doubler idles at 4 uA a unit and its peak current is set by how far
+    the base swing rises above VT ln(peak over idle), which is about 0.15 V at
+    -20 C and 0.21 V at 85 C. At the high drive, with base swings of 0.54 V
+    at ff_cold and 0.42 V at ss_hot, it draws about 19 mA at ff_cold against
+    8 mA at ss_hot (core supply current less the driver's), and the feed drop
+    puts its collectors near 0.5 V. The high drive adds 1.5 to 3.3 dB of base swing on top (see
+    the drive flatness above). Emitter degeneration in the drawn doubler,
+    which takes the VT term out and ballasts it at the same time, is the route
+    left. A flatter driver or a doubler bias that falls by about 60 mV from
+    85 to -20 C would each take part of it.
 
 Benches
 -------
