@@ -291,12 +291,13 @@ Both pairs in hard saturation (driver mended, doubler open, six attempts)
     the base swing rises above VT ln(peak over idle), which is about 0.15 V at
     -20 C and 0.21 V at 85 C. At the high drive, with base swings of 0.54 V
     at ff_cold and 0.42 V at ss_hot, it draws about 19 mA at ff_cold against
-    8 mA at ss_hot (core supply current less the driver's), and the feed drop
-    puts its collectors near 0.5 V. The high drive adds 1.5 to 3.3 dB of base swing on top (see
-    the drive flatness above). Emitter degeneration in the drawn doubler,
-    which takes the VT term out and ballasts it at the same time, is the route
-    left. A flatter driver or a doubler bias that falls by about 60 mV from
-    85 to -20 C would each take part of it.
+    8 mA at ss_hot (core supply current less the driver's), and the 44 ohm of
+    feed and coil put its collectors near 0.5 V. The feed is there as
+    ballast. Emitter degeneration in the drawn doubler would take over that
+    job, so that the feed could drop to a few ohm and the collectors stay
+    near 1 V at ff_cold. A larger idle (class AB) would shrink the
+    temperature spread of the VT term, but it leaves the plan's 20 to 50 uA a
+    side.
 
 Benches
 -------

@@ -54,3 +54,10 @@ R1 x b {6.2831853*f0*l/q}
 L1 a x {l}
 R1 x b {6.2831853*f0*l/q}
 .ends kaods_ltrap72
+
+* L_trap12: coil of a 12 GHz series trap, Q 10 at 12.06 GHz
+.subckt kaods_ltrap12 a b
+.param l=1n q=10 f0=12.0625g
+L1 a x {l}
+R1 x b {6.2831853*f0*l/q}
+.ends kaods_ltrap12

@@ -1,4 +1,4 @@
-* kaods_outnet: 24 GHz collector tank, L-section with 48 and 72 GHz traps, 50 ohm port
+* kaods_outnet: 24 GHz collector tank, L-section with 12, 48 and 72 GHz traps, 50 ohm port
 
 .subckt kaods_outnet out rfout vcc gnd
 
@@ -42,11 +42,21 @@ XCtp ntp gnd cap_cmim w=4.87u l=4.87u
 XLt72 rfout nt72 kaods_ltrap72 l=0.2n
 XCt72 nt72 gnd cap_cmim w=3.7u l=3.7u
 
+* 12 GHz port trap
+* Series resonant at 12.06 GHz (1 nH, 171 fF plus the 3 fF wire load) across the port.
+* It shorts the fundamental that mismatch between the doubler's halves leaves at the
+* collectors (about 11 dB more fund_rej on the worst mismatch sample at 1.08 V and
+* -20 C). At 24 GHz it is about 0.75 nH across the port and cancels part of the
+* other traps' capacitance there.
+XLt12 rfout nt12 kaods_ltrap12 l=1n
+XCt12 nt12 gnd cap_cmim w=10.62u l=10.62u
+
 * estimated wire loads
 Cwser nser gnd 5f
 Cwport rfout gnd 5f
 Cwtp ntp gnd 3f
 Cwt72 nt72 gnd 3f
 Cwct nct gnd 3f
+Cwt12 nt12 gnd 3f
 
 .ends kaods_outnet
