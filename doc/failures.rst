@@ -276,15 +276,16 @@ Both pairs in hard saturation (driver mended, doubler open, six attempts)
     moves the doubler at ss_hot from 0.48 to 0.54 V forward (run OS5).
 
     The driver now stays within 0.5 V forward at every corner, but the
-    doubler does not. On the extracted core (run OS7) the worse drive gives:
+    doubler does not. With the 12 GHz port trap below, the extracted core
+    gives, at the worse drive (runs OS10 and, for ss_hot, OS9TH):
 
     ======== ========== =============== ============== ===============
     Corner   pout (dBm) doubler fwd (V) driver fwd (V) doubler VCE (V)
     ======== ========== =============== ============== ===============
-    tt       1.18       0.64            0.41           0.31
-    ss_cold  -1.29      0.68            0.35           0.32
-    ss_hot   -4.33      0.54            0.36           0.38
-    ff_cold  2.36       0.73            0.46           0.25
+    tt       1.40       0.67            0.40           0.29
+    ss_cold  -1.56      0.70            0.33           0.29
+    ss_hot   -4.11      0.57            0.35           0.34
+    ff_cold  2.92       0.74            0.47           0.24
     ======== ========== =============== ============== ===============
 
     The doubler idles at 4 uA a unit and its peak current is set by how far
@@ -298,6 +299,15 @@ Both pairs in hard saturation (driver mended, doubler open, six attempts)
     near 1 V at ff_cold. A larger idle (class AB) would shrink the
     temperature spread of the VT term, but it leaves the plan's 20 to 50 uA a
     side.
+
+12 GHz suppression under mismatch after the step-up (mended)
+    With the 1:1.72 T1, the 30 ohm feed and the new traps, fund_rej_mc fell to
+    14.9 dB (mean 38.4 dB, sigma 8.0 dB over 30 samples at 1.08 V and -20 C,
+    run OS9) against 24.8 dB before. The stepped-up drive carries the
+    fundamental that the halves' mismatch leaves at the collectors. A series
+    12 GHz trap across the port (1 nH, 171 fF) raised the 27.3 dB sample to
+    39.5 dB and pout at ss_hot from -4.33 to -4.11 dBm (runs OS9T5 and
+    OS9TH, extracted core).
 
 Benches
 -------

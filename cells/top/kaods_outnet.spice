@@ -45,7 +45,7 @@ XCt72 nt72 gnd cap_cmim w=3.7u l=3.7u
 * 12 GHz port trap
 * Series resonant at 12.06 GHz (1 nH, 171 fF plus the 3 fF wire load) across the port.
 * It shorts the fundamental that mismatch between the doubler's halves leaves at the
-* collectors (about 11 dB more fund_rej on the worst mismatch sample at 1.08 V and
+* collectors (12 dB more fund_rej on a mismatch sample at 27 dB, 1.08 V and
 * -20 C). At 24 GHz it is about 0.75 nH across the port and cancels part of the
 * other traps' capacitance there.
 XLt12 rfout nt12 kaods_ltrap12 l=1n
