@@ -309,6 +309,16 @@ Both pairs in hard saturation (driver mended, doubler open, six attempts)
     39.5 dB and pout at ss_hot from -4.33 to -4.11 dBm (runs OS9T5 and
     OS9TH, extracted core).
 
+Core bench time at ff_cold (open)
+    The core bench took 69 s of ngspice CPU at ff_cold before the output
+    stage changed (run OS1) and 135 s after it (run OS10), while tt, ss_cold
+    and ss_hot stay within 68 to 89 s. The collector 48 GHz trap alone added
+    about 30 s (runs OS2D and OS2D2), and the 72 GHz trap about 10 s (runs
+    OS2M1 and OS2M2). At ff_cold the doubler sits 0.74 V forward with sharp
+    current edges, and the traps keep their 48 and 72 GHz currents, so the
+    step control takes short steps. The mismatch samples at 1.08 V and -20 C
+    took 94 to 106 s each (run OS9).
+
 Benches
 -------
 
