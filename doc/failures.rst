@@ -307,7 +307,8 @@ Both pairs in hard saturation (driver mended, doubler open, six attempts)
     fundamental that the halves' mismatch leaves at the collectors. A series
     12 GHz trap across the port (1 nH, 171 fF) raised the 27.3 dB sample to
     39.5 dB and pout at ss_hot from -4.33 to -4.11 dBm (runs OS9T5 and
-    OS9TH, extracted core).
+    OS9TH, extracted core). Over the 30 samples fund_rej_mc is then 25.6 dB
+    (sigma 8.5 dB, run OS12).
 
 Core bench time at ff_cold (open)
     The core bench took 69 s of ngspice CPU at ff_cold before the output
