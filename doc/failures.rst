@@ -267,6 +267,89 @@ Via arrays and a missed bus in the first drawing (mended)
     doubler port stack touched the dbn bus only at a corner and LVS found dbn
     without devices. The port strap now spans the bus.
 
+Both pairs in hard saturation (driver mended, doubler open, six attempts)
+    The 62 ohm feed held the doubler's collectors at 0.50 to 0.69 V DC, so
+    both pairs ran in hard saturation at ff_cold on the extracted core: the
+    doubler at VCE 0.18 V with its base-collector junction 0.81 V forward, the
+    driver at VCE 0.12 V and 0.66 V forward (run OS1). The core bench now
+    prints both pairs' lowest VCE and forward base-collector peak, and the
+    project holds the forward peak at 0.5 V or less.
+
+    A 1:1.41 T1 with the old inductance (0.6 and 1.2 nH halves) made things
+    worse. The primary resonated, the driver's collectors swung 0.66 to
+    0.77 V and the doubler's bases pulled dbct down to 0.06 V (driver 0.64 to
+    0.83 V forward, run OS2). A smaller primary keeps the driver's load low
+    enough that its swing follows the tail current. With 0.35 and 0.7 nH
+    halves the driver stayed within 0.40 to 0.50 V (run OS2D).
+
+    Feeds of 25 to 40 ohm, with the driver tail cut to 50 or 60%, let the
+    doubler run away thermally at ff_cold (34 to 42 mW of core power and
+    -18 dBm at the high drive, runs OS2A to OS2C). The feed resistor is the
+    doubler's only ballast, because the replica holds dbct at the ambient's
+    VBE while the driven units heat up.
+
+    The 48 GHz swing at the collectors (0.32 V at ff_cold, run OS2D) took the
+    collector peak to 1.73 V, so a series 48 GHz trap now sits at the
+    collectors. It costs about 2 dB at ss_hot (-6.45 dBm, run OS2F), which the
+    1:1.72 step-up wins back (-4.29 dBm, run OS3). A replica feed of 2 kohm
+    instead of 260 ohm, to let the doubler's base current pull dbct down at
+    high drive, moved the doubler's forward peak at ff_cold from 0.72 to
+    0.71 V (run OS2I). A 1:1.94 T1 gave 0.68 V but ran away at the high drive
+    (run OS2J1). A replica with twice the current and a divider under dbct
+    (2.6 and 15 kohm), so that dbct sits at 0.85 of the replica's VBE and
+    falls further at cold, gave 0.73 V (run OS2L1).
+
+    With a 19 ohm feed the quiet bench failed at ff_cold (decay 1.6 dB, run
+    OS4). A kick at the T1 secondary tap under full drive left the doubler
+    in a hotter state with its collectors 0.1 V lower, and it had not come
+    back 6 ns later. The feed is 30 ohm now (decay 33 dB, run OS4Q30), which
+    moves the doubler at ss_hot from 0.48 to 0.54 V forward (run OS5).
+
+    The driver now stays within 0.5 V forward at every corner, but the
+    doubler does not. With the 12 GHz port trap below, the extracted core
+    gives, at the worse drive (runs OS10 and, for ss_hot, OS9TH):
+
+    ======== ========== =============== ============== ===============
+    Corner   pout (dBm) doubler fwd (V) driver fwd (V) doubler VCE (V)
+    ======== ========== =============== ============== ===============
+    tt       1.40       0.67            0.40           0.29
+    ss_cold  -1.56      0.70            0.33           0.29
+    ss_hot   -4.11      0.57            0.35           0.34
+    ff_cold  2.92       0.74            0.47           0.24
+    ======== ========== =============== ============== ===============
+
+    The doubler idles at 4 uA a unit and its peak current is set by how far
+    the base swing rises above VT ln(peak over idle), which is about 0.15 V at
+    -20 C and 0.21 V at 85 C. At the high drive, with base swings of 0.54 V
+    at ff_cold and 0.42 V at ss_hot, it draws about 19 mA at ff_cold against
+    8 mA at ss_hot (core supply current less the driver's), and the 44 ohm of
+    feed and coil put its collectors near 0.5 V. The feed is there as
+    ballast. Emitter degeneration in the drawn doubler would take over that
+    job, so that the feed could drop to a few ohm and the collectors stay
+    near 1 V at ff_cold. A larger idle (class AB) would shrink the
+    temperature spread of the VT term, but it leaves the plan's 20 to 50 uA a
+    side.
+
+12 GHz suppression under mismatch after the step-up (mended)
+    With the 1:1.72 T1, the 30 ohm feed and the new traps, fund_rej_mc fell to
+    14.9 dB (mean 38.4 dB, sigma 8.0 dB over 30 samples at 1.08 V and -20 C,
+    run OS9) against 24.8 dB before. The stepped-up drive carries the
+    fundamental that the halves' mismatch leaves at the collectors. A series
+    12 GHz trap across the port (1 nH, 171 fF) raised the 27.3 dB sample to
+    39.5 dB and pout at ss_hot from -4.33 to -4.11 dBm (runs OS9T5 and
+    OS9TH, extracted core). Over the 30 samples fund_rej_mc is then 25.6 dB
+    (sigma 8.5 dB, run OS12).
+
+Core bench time at ff_cold (open)
+    The core bench took 69 s of ngspice CPU at ff_cold before the output
+    stage changed (run OS1) and 135 s after it (run OS10), while tt, ss_cold
+    and ss_hot stay within 68 to 89 s. The collector 48 GHz trap alone added
+    about 30 s (runs OS2D and OS2D2), and the 72 GHz trap about 10 s (runs
+    OS2M1 and OS2M2). At ff_cold the doubler sits 0.74 V forward with sharp
+    current edges, and the traps keep their 48 and 72 GHz currents, so the
+    step control takes short steps. The mismatch samples at 1.08 V and -20 C
+    took 94 to 106 s each (run OS9).
+
 Benches
 -------
 
