@@ -278,3 +278,37 @@ built.
        row moved by one place (the centroid moves 5.8 um in x) and both rows
        drawn ABBAABBA (equal centroids, spreads of 210.25 against 142.97
        um2), are both refused, while LVS still matches the first
+   * - R28, R38
+     - the 62 ohm feed dropped the doubler's collectors to 0.50 to 0.65 V,
+       and on the extracted core at ff_cold the doubler reached VCE 0.18 V
+       with its base-collector junction 0.81 V forward and the driver VCE
+       0.12 V with 0.66 V forward; a 0.5 V limit on the driver through the
+       1:1 T1 would cost about 4.5 dB at ss_hot
+     - pout, h4_rej and vce_peak rested on hard saturation, outside the
+       npn13G2 card's fitted range
+     - the core bench prints both pairs' lowest VCE and forward
+       base-collector peak, with own rows doubler_vbc_fwd and
+       driver_vbc_fwd at 0.5 V or less; T1 steps up 1:1.72 with a small
+       primary (0.32 and 0.95 nH halves), so the driver's swing follows its
+       tail; the feed is 30 ohm, the doubler's thermal ballast; a 48 GHz
+       trap at the collectors takes the fourth harmonic off the collector
+       peak
+     - core bench on the extracted core (runs OS10, OS9TH): the driver 0.33
+       to 0.47 V forward, met at every corner; the doubler 0.566 to 0.742 V,
+       from 0.812 V (run OS1), open in ``signoff/pending`` after six attempts
+       (design failures, "Both pairs in hard saturation"); pout -4.11 dBm at
+       ss_hot, the locked row met and the stretch row missed; the chain at
+       ss_hot -1.75 dBm (run OS13), pout_err 0.086 dB at tt (run OS14)
+   * - R30, R32
+     - the 72.4 GHz component was 21.7 dB below the output at ss_cold, and
+       the output network carried no wire loads
+     - a spurious emission above a radar's level, and an optimistic pout
+     - a 72 GHz series trap across the port (0.2 nH, 21 fF); a 12 GHz series
+       trap across the port (1 nH, 171 fF), because the stepped-up drive
+       took fund_rej_mc to 14.9 dB (run OS9); estimated wire loads of 5 fF
+       at the series node and the port and 3 fF at each trap's middle node;
+       own row h6_rej at 30 dB or more
+     - core bench on the extracted core: h6_rej 33.6, 31.3, 35.7 and 35.1 dB
+       at tt, ss_cold, ss_hot and ff_cold (runs OS10, OS9TH), h4_rej 47.5 dB
+       or more, fund_rej_mc 25.65 dB over 30 samples (run OS12), quiet decay
+       33.1 dB or more (runs OS8, OS15)

@@ -29,10 +29,13 @@ in front of it. Each change and its reason follows.
        drive as the VCO amplitude moves over its 0.4 to 0.8 V window
    * - Transformer TR1 between driver and doubler, series resistor R3 at the
        driver's collector feed (Section IV)
-     - Lumped T1 with Q 10 and centre taps on both windings, 10 ohm feed
-       resistor at vfeed
-     - kept as in the reference; the resistor still isolates the stages'
-       supply loops
+     - Lumped T1 stepping up 1:1.72 (0.32 nH primary and 0.95 nH secondary
+       halves), Q 10, centre taps on both windings, 10 ohm feed resistor at
+       vfeed
+     - the resistor still isolates the stages' supply loops; the small
+       primary keeps the driver's collector swing near 0.25 V, so that its
+       base-collector junction stays within 0.5 V forward, and the step-up
+       gives the doubler its drive back
    * - Doubler pair biased through RF-block resistors, class AB in the chain
        (Section III); near-zero base current in the K-band doubler
        (Section IV of the K-band paper)
@@ -42,14 +45,17 @@ in front of it. Each change and its reason follows.
        and not a fixed voltage holds the idle over temperature; 8 units halve
        the kit's per-instance area mismatch
    * - Quarter-wave collector feed TL6 with radial stub (Section III)
-     - Lumped L_out as the shunt coil of a high-pass L-section, fed through a
-       bypassed 100 ohm resistor
+     - Lumped 0.9 nH L_out as the shunt coil, fed through a bypassed 30 ohm
+       resistor, with a 48 GHz series trap at the collectors
      - a quarter wave at 24 GHz is about 1.5 mm on chip; the feed resistor
-       holds the collector-emitter peak under the model card's 1.6 V at
-       ff_cold
+       is the doubler's thermal ballast, and the trap keeps the fourth
+       harmonic off the collector peak
    * - Transmission-line output match TL4, TL5 (Section III)
-     - Series cap_cmim into 50 ohm
-     - lumped match at 24 GHz, no trap needed at the suppression seen
+     - A series 200 fF cap_cmim with a parallel 48 GHz block into 50 ohm,
+       and three series traps across the port at 12, 48 and 72 GHz
+     - a lumped band-pass match at 24 GHz; the traps hold the 12 GHz
+       component under mismatch and the output's second and third harmonics
+       (48 and 72 GHz) at least 30 dB below it
    * - 5 V collector bias (K-band paper, Section IV)
      - 1.08 to 1.32 V rail
      - battery supply of the chest patch

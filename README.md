@@ -300,3 +300,13 @@ run simulates the drawn core it says so; every other block is a schematic.
 | RT7, RT8 | `signoff sim signoff/kaods.toml model --corner C --samples 0 -j 1` at ff_cold and ss_cold | e4c45a7 | after the off-drain line: tune range 6.233 and 6.811%, full scale 1.082 and 0.746 V, code step 6.34 and 6.38%, start-up at code 0 1.164 and 1.541 ns |
 | RT9, RT10 | the ratings bench at every band, ff_cold and ss_cold | 0d51c45 | band 0 still the worst band (1.378 and 1.274 V); in the other bands the on switches' gates set 1.36 to 1.37 V at ff_cold |
 | RT11 | `signoff sim signoff/kaods.toml chain --corner ff_cold --samples 0 -j 1` | 0d51c45 | band 6, code 1, band margin 508.1 MHz, 24.092 GHz, vco_amp 0.640 V, pout 2.22 dBm, 30.15 mW (output stage as before); 1638 s of CPU |
+| OS1 | `signoff sim signoff/kaods.toml core --corner C --samples 0 -j 1` at ff_cold and ss_hot, extracted core | 6225ab0 | the output stage before its change: doubler VCE 0.184 V and 0.812 V forward, driver 0.116 V and 0.659 V forward at ff_cold; h6_rej 24.2 and 25.8 dB; 69 s of CPU at ff_cold |
+| OS2 to OS2M2 | the core bench at ss_hot and ff_cold with trial networks and transformers (OS2 through signoff, the rest on copies of its deck), extracted core | 6225ab0 and trials | the saturation attempts in doc/failures.rst ("Both pairs in hard saturation"): T1 1:1.41 at 0.6 and 1.2 nH, feeds of 19 to 40 ohm, a collector 48 GHz trap, replica feeds, T1 1:1.94 |
+| OS3 | the core bench at every corner, extracted core | 9dbb653 | 19 ohm feed and T1 1:1.72: doubler 0.48 to 0.72 V forward, driver 0.36 to 0.44 V, pout -4.29 dBm at ss_hot |
+| OS4, OS4Q30 | `signoff sim signoff/kaods.toml quiet` at ff_cold and ss_hot (OS4), on a copy with a 30 ohm feed at ff_cold (OS4Q30) | 9fbc5f4 | decay 1.6 dB at ff_cold with 19 ohm, 33.1 dB with 30 ohm |
+| OS7, OS8 | the core and quiet benches at every corner, extracted core | 1348864 | 30 ohm feed: doubler 0.540 to 0.731 V forward, pout -4.33 dBm at ss_hot; quiet 33.1 to 61.3 dB |
+| OS9, OS9T5, OS9TH | `signoff sim signoff/kaods.toml core --corner tt --at vdd=1.08 --at temp=-20 --samples 30` (OS9), one sample and ss_hot on copies with a 12 GHz port trap (OS9T5, OS9TH) | 1348864 and the trap | fund_rej_mc 14.9 dB without the trap; with it the worst sample 27.3 -> 39.5 dB, and at ss_hot pout -4.11 dBm, h6_rej 35.7 dB, doubler 0.566 V and driver 0.348 V forward, vce_peak 1.126 V |
+| OS10, OS11 | the core bench at tt, ss_cold and ff_cold and quiet at ff_cold, extracted core | 1a6a82f | pout 1.40, -1.56 and 2.92 dBm, h6_rej 33.6, 31.3 and 35.1 dB, doubler 0.665, 0.697 and 0.742 V forward, driver 0.398, 0.333 and 0.473 V, vce_peak 1.534 V at ff_cold; 135 s of CPU at ff_cold; quiet 46.6 dB |
+| OS12 | the core bench's 30 mismatch samples at 1.08 V and -20 C | 1a6a82f | fund_rej_mc 25.65 dB (sigma 8.5 dB), about 95 s of CPU a sample |
+| OS13, OS14, OS15 | the chain at ss_hot, the model bench at tt, quiet at ss_hot | 1a6a82f | chain pout -1.75 dBm, code 8, 24.098 GHz, 16.5 mW, band margin 755 MHz; pout_err 0.086 dB; quiet 49.1 dB (band bank as before the off-drain line) |
+| OS16 | the core bench at ss_hot on a copy with tests/faults/core_bias_ptat_resistor.patch | 1348864 | pout -27.8 dBm, so the planted fault is still caught |
