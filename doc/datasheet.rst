@@ -5,9 +5,10 @@ KAODS is the 24 GHz carrier source of a wearable Doppler vital-sign radar on
 IHP SG13G2. It puts about 0 dBm (-1.7 to 2.2 dBm over the corners) into
 50 ohm anywhere in the 24.00 to 24.25 GHz ISM band from one 1.2 V rail
 (1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO drives a limiting npn13G2
-driver, which feeds a balanced push-push doubler through a transformer. The doubler's tied collectors sit in
-a 24 GHz tank, and a band-pass network (a 48 GHz block in its series arm and a
-48 GHz trap at the port) matches that node to 50 ohm.
+driver, which feeds a balanced push-push doubler through a 1:1.72
+transformer. The doubler's tied collectors sit in a 24 GHz tank with a 48 GHz
+trap, and a band-pass network (a 48 GHz block in its series arm and series
+traps at 12, 48 and 72 GHz across the port) matches that node to 50 ohm.
 
 At enable, a small search logic sets the VCO's 4-bit tail DAC to the lowest
 code whose tank amplitude clears a peak-detector threshold, plus one code. The
@@ -414,8 +415,11 @@ differential peak), read over the last 48 whole cycles of each drive. After
 the search the output is 1.3 dBm, and the 12, 36 and 48 GHz components are
 54 dB or more below it. The 72 GHz component (the sixth harmonic of the VCO)
 is only 26 dB below the output there, and 22 to 26 dB below it on the core
-bench over the corners, because the band-pass network traps 48 GHz but
-passes 72 GHz.
+bench over the corners, because the band-pass network of these runs trapped
+48 GHz but passed 72 GHz. The output network now has a 72 GHz trap as well,
+and the core bench holds the 72 GHz component 31.3 to 35.7 dB below the
+output over the corners (runs OS10 and OS9TH, extracted core). The plots and
+the figures of runs D1 and D2 are from the circuit before that change.
 
 Tuning
 ~~~~~~

@@ -3,9 +3,10 @@
 KAODS makes the 24.00 to 24.25 GHz carrier of a wearable Doppler vital-sign
 radar from one 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO
 drives a limiting npn13G2 driver, which feeds a balanced push-push doubler
-through a transformer. The doubler's tied collectors sit in a 24 GHz tank,
-and a band-pass network (a 48 GHz block in its series arm and a 48 GHz trap
-at the port) matches that node to 50 ohm. At enable, a SystemVerilog search
+through a 1:1.72 transformer. The doubler's tied collectors sit in a 24 GHz
+tank with a 48 GHz trap, and a band-pass network (a 48 GHz block in its
+series arm and series traps at 12, 48 and 72 GHz across the port) matches
+that node to 50 ohm. At enable, a SystemVerilog search
 sets the VCO's tail DAC to the lowest code whose amplitude clears a
 peak-detector threshold, plus one code, so the VCO's pair runs at the least
 current that still gives the doubler its drive and the oscillator its
