@@ -19,7 +19,7 @@ SOURCE = {"schematic": "schematic", "layout": "extracted", "configured": "logic 
 # Benches that simulate the drawn core's extraction in a configuration where it
 # has a layout, with every other block as schematic. signoff labels their
 # figures schematic, because the rest of the deck is.
-WITH_DRAWN_CORE = {"core", "quiet", "chain"}
+WITH_DRAWN_CORE = {"core", "quiet", "chain", "ratings"}
 MIXED = "extracted core, rest schematic"
 
 # Command benches, whose figures signoff labels by the configured netlists

@@ -42,62 +42,64 @@ loads, including kaods_core_bias, which keeps the core's DC bias.
 
 The table holds every row of the specification's locks and of the project's
 own budgets, as the worst value at each corner, from the clean-clone CI run
-C9 (the table of runs is at the end). It was written by `python3 -m
-kaods.results C9 build/signoff/kaods/spec/values.csv
+C15 (the table of runs is at the end). It was written by `python3 -m
+kaods.results C15 build/signoff/kaods/spec/values.csv
 build/signoff/kaods_core/spec/values.csv`. The Source column says whether a
 row's figure comes from the schematic, from a bench that simulates the
 extracted core (with the rest of its circuit as schematic), from the Python
 model fitted to block runs, from the logic in Icarus, or from the routed
-logic. Runs C10 (8 cores) and C11 (two cores) on another machine of the
-project's kind printed every row figure of this table again, to the digits
-shown. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
-and thr_n = 0.95 V. The four vco rows read the model bench's block runs at the
-model's band and code-15 tune since C9 (the vco bench, at band 3 and 0.55 V,
-gave 1.37 to 2.207 ns, 0.7222 to 1.154 V, 5.634 to 7.364% and 6.006 to 6.587%
-in C7). Every other figure is equal to C7's to the digits shown. Every row
-still missed is listed in `signoff/pending`.
+logic. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
+and thr_n = 0.95 V. Run C15 is the first CI run with the output stage and the
+band bank brought within their ratings (T1 1:1.72, the 30 ohm feed, the 12,
+48 and 72 GHz traps, the off drains on a 0.9 V line), so the rows of the core,
+chain and model benches differ from C9 to C14. Every row still missed is
+listed in `signoff/pending`.
 
 | Row | Configuration | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|---|
-| pout | kaods | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C9 |
-| fund_rej | kaods | >= 20 | dB | 70.14 | 71.66 | 72.16 | 64.24 | extracted core, rest schematic, C9 |
-| fund_rej_mc | kaods | >= 20 | dB | 24.82 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C9 |
-| pout_stretch | kaods | >= -3 (stretch) | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted core, rest schematic, C9 |
-| h3_rej | kaods | >= 25 (stretch) | dB | 81.89 | 81.72 | 80.1 | 69.83 | extracted core, rest schematic, C9 |
-| core_stable | kaods | >= 20 | dB | 67.45 | 63.12 | 51.78 | 63.82 | extracted core, rest schematic, C9 |
-| chain_tt | kaods | >= -6 | dBm | 1.295 |  |  |  | extracted core, rest schematic, C9 |
-| chain_corners | kaods | >= -6 | dBm | 1.295 | -0.06328 | -1.717 | 2.218 | extracted core, rest schematic, C9 |
-| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5712 | 0.5346 | 0.5612 | 0.6401 | extracted core, rest schematic, C9 |
-| startup | kaods | <= 3 | ns | 1.324 | 1.158 | 1.525 | 1.076 | extracted core, rest schematic, C9 |
-| band | kaods | >= 0 | MHz | 604.2 | 813.5 | 688.6 | 500.1 | extracted core, rest schematic, C9 |
-| power | kaods | <= 35 | mW | 20.45 |  |  |  | extracted core, rest schematic, C9 |
-| model_match | kaods | <= 1.5 | dB | 0.2218 | 0.4124 | 0.4256 | 0.4388 | model fitted to block runs, extracted core, rest schematic, C9 |
-| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C9 |
-| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C9 |
-| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C9 |
-| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C9 |
-| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C9 |
-| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C9 |
-| vce_peak | kaods | <= 1.6 | V | 1.245 | 1.142 | 1.022 | 1.495 | extracted core, rest schematic, C9 |
-| h4_rej | kaods | >= 30 | dB | 47.76 | 43.96 | 45.68 | 39.31 | extracted core, rest schematic, C9 |
-| vco_start_code0 | kaods | <= 3 | ns | 1.502 | 1.542 | 2.155 | 1.165 | model fitted to block runs, extracted core, rest schematic, C9 |
-| vco_full_scale | kaods | >= 0.7 | V | 0.9523 | 0.7466 | 0.7852 | 1.082 | model fitted to block runs, extracted core, rest schematic, C9 |
-| vco_code_step | kaods | <= 8 | % | 6.353 | 6.388 | 6.974 | 6.348 | model fitted to block runs, extracted core, rest schematic, C9 |
-| vco_tune_range | kaods | >= 5 | % | 6.59 | 6.813 | 6.397 | 6.232 | model fitted to block runs, extracted core, rest schematic, C9 |
-| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C9 |
-| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C9 |
-| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C9 |
-| det_trip_mc | kaods | >= 216, <= 264 | mV | 228.9 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C9 |
-| cmp_offset_mc | kaods | <= 3 | mV | 2.689 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C9 |
-| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C9 |
-| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C9 |
-| cmp_decision | kaods | <= 300 | ps |  | 455.4 |  |  | schematic, C9 |
-| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C9 |
-| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C9 |
-| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C9 |
-| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C9 |
-| model_code_order | kaods | >= 5 | mV | 25.04 |  |  |  | model fitted to block runs, extracted core, rest schematic, C9 |
-| pout | kaods_core | >= -6 | dBm | 0.7383 | -0.2936 | -2.719 | 0.1061 | extracted, C9 |
+| pout | kaods | >= -6 | dBm | 1.403 | -1.557 | -4.111 | 2.919 | extracted core, rest schematic, C15 |
+| fund_rej | kaods | >= 20 | dB | 79.6 | 77.23 | 77.87 | 79.95 | extracted core, rest schematic, C15 |
+| fund_rej_mc | kaods | >= 20 | dB | 25.65 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | extracted core, rest schematic, C15 |
+| pout_stretch | kaods | >= -3 (stretch) | dBm | 1.403 | -1.557 | -4.111 | 2.919 | extracted core, rest schematic, C15 |
+| h3_rej | kaods | >= 25 (stretch) | dB | 86.42 | 87.17 | 89.22 | 75.97 | extracted core, rest schematic, C15 |
+| core_stable | kaods | >= 20 | dB | 70.58 | 38.63 | 49.15 | 46.58 | extracted core, rest schematic, C15 |
+| chain_tt | kaods | >= -6 | dBm | 1.913 |  |  |  | extracted core, rest schematic, C15 |
+| chain_corners | kaods | >= -6 | dBm | 1.913 | -0.3445 | -1.755 | 3.519 | extracted core, rest schematic, C15 |
+| vco_amp | kaods | >= 0.4, <= 0.8 | V | 0.5678 | 0.5581 | 0.584 | 0.5895 | extracted core, rest schematic, C15 |
+| startup | kaods | <= 3 | ns | 1.241 | 1.117 | 1.407 | 1.026 | extracted core, rest schematic, C15 |
+| band | kaods | >= 0 | MHz | 483 | 699.3 | 775.1 | 726.9 | extracted core, rest schematic, C15 |
+| power | kaods | <= 35 | mW | 23.2 |  |  |  | extracted core, rest schematic, C15 |
+| model_match | kaods | <= 1.5 | dB | 0.06286 | 0.3912 | 0.3064 | 0.1132 | model fitted to block runs, extracted core, rest schematic, C15 |
+| logic_bench | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C15 |
+| logic_reset | kaods | <= 0 |  | 0 |  |  |  | logic (Icarus), C15 |
+| search_time | kaods | <= 50 | ns | 41.99 |  |  |  | logic (Icarus), C15 |
+| flow_route | kaods | <= 0 |  | 0 |  |  |  | routed logic, stock OpenROAD flow, C15 |
+| flow_slack_slow | kaods | >= 0 | ns | 0.0198 |  |  |  | routed logic, stock OpenROAD flow, C15 |
+| flow_slack_fast | kaods | >= 0 | ns | 0.1142 |  |  |  | routed logic, stock OpenROAD flow, C15 |
+| vce_peak | kaods | <= 1.6 | V | 1.356 | 1.221 | 1.126 | 1.534 | extracted core, rest schematic, C15 |
+| h4_rej | kaods | >= 30 | dB | 61.2 | 47.54 | 48.88 | 53.33 | extracted core, rest schematic, C15 |
+| h6_rej | kaods | >= 30 | dB | 33.6 | 31.33 | 35.66 | 35.11 | extracted core, rest schematic, C15 |
+| doubler_vbc_fwd | kaods | <= 0.5 | V | 0.6654 | 0.697 | 0.5659 | 0.7418 | extracted core, rest schematic, C15 |
+| driver_vbc_fwd | kaods | <= 0.5 | V | 0.3976 | 0.3333 | 0.3481 | 0.4735 | extracted core, rest schematic, C15 |
+| vco_start_code0 | kaods | <= 3 | ns | 1.391 | 1.545 | 2.209 | 1.111 | model fitted to block runs, extracted core, rest schematic, C15 |
+| vco_full_scale | kaods | >= 0.7 | V | 0.8946 | 0.7215 | 0.7542 | 1.033 | model fitted to block runs, extracted core, rest schematic, C15 |
+| vco_code_step | kaods | <= 8 | % | 5.996 | 6.476 | 7.049 | 6.341 | model fitted to block runs, extracted core, rest schematic, C15 |
+| vco_tune_range | kaods | >= 5 | % | 6.771 | 6.895 | 6.528 | 6.456 | model fitted to block runs, extracted core, rest schematic, C15 |
+| tail_settle | kaods | <= 2 | ns | 1.338 | 1.499 | 1.685 | 1.138 | schematic, C15 |
+| det_cm | kaods | >= 0.3, <= 0.5 | V | 0.3593 | 0.3068 | 0.4145 | 0.3157 | schematic, C15 |
+| det_trip | kaods | >= 216, <= 264 | mV | 240 | 234.9 | 257.8 | 235.6 | schematic, C15 |
+| det_trip_mc | kaods | >= 216, <= 264 | mV | 228.9 (tt temp=-20 vdd=1.08, 3sigma of 30 samples) |  |  |  | schematic, C15 |
+| cmp_offset_mc | kaods | <= 3 | mV | 2.689 (tt temp=-20 vdd=1.08, sigma of 30 samples) |  |  |  | schematic, C15 |
+| det_ripple | kaods | <= 5 | mV | 1.61 | 1.33 | 3.47 | 2.4 | schematic, C15 |
+| det_droop | kaods | <= 1.5 | ns | 1.007 | 1.051 | 1.08 | 0.793 | schematic, C15 |
+| cmp_decision | kaods | <= 300 | ps |  | 455.4 |  |  | schematic, C15 |
+| cmp_pass | kaods | >= 8 |  | 8 | 8 | 8 | 8 | schematic, C15 |
+| cmp_well_ua | kaods | <= 1 | uA | 0.09446 (ss_hot vdd=1.32) |  |  |  | schematic, C15 |
+| cmp_well_fast_hot | kaods | <= 1 | uA | 0.08712 (ff_cold temp=85 vdd=1.32) |  |  |  | schematic, C15 |
+| search_cosim | kaods | <= 0 |  | 0 | 0 | 0 | 0 | schematic, C15 |
+| thin_oxide | kaods | <= 1.5 | V | 1.322 | 1.273 | 1.233 | 1.345 | extracted core, rest schematic, C15 |
+| model_code_order | kaods | >= 5 | mV | 26.11 |  |  |  | model fitted to block runs, extracted core, rest schematic, C15 |
+| pout | kaods_core | >= -6 | dBm | 1.403 | -1.557 | -4.111 | 2.919 | extracted, C15 |
 
 The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
@@ -113,31 +115,35 @@ steps"). Every run but the search is an ngspice of its own,
 up to three at a time, and the start-up and edge runs go beside the search at
 the first search's code (they run again if the search keeps another). The
 deck runs at nice -5, so that the chain, the longest chain of runs in the
-sign-off, goes ahead of the other benches on a busy machine. Its
-other figures in run C3, with the extracted core (runs C4, with the
-restructured search logic, C7, with the skewed comparator latch, and CR1 and
-CR2 at tt and ss_hot, with the parallel steps, gave the same figures to the
-digits shown):
+sign-off, goes ahead of the other benches on a busy machine. Its other
+figures in run C15, with the extracted core:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Band | 4 | 3 | 3 | 6 |
-| vtune_code15 V | 0.611 | 0.634 | 0.542 | 0.587 |
-| First code | 2 | 6 | 6 | 1 |
-| vtune_run V | 0.577 | 0.624 | 0.537 | 0.558 |
-| Code | 2 | 6 | 6 | 1 |
-| f_out GHz | 24.092 | 24.089 | 24.098 | 24.093 |
-| pout dBm | 1.29 | -0.06 | -1.72 | 2.22 |
-| vco_amp V | 0.571 | 0.535 | 0.561 | 0.640 |
-| search_ns | 41.3 | 33.3 | 33.3 | 41.3 |
-| startup_ns | 1.32 | 1.16 | 1.52 | 1.08 |
-| Band margin MHz | 604 | 814 | 689 | 500 |
-| shift_first_mhz | -183 | -57 | -23 | -150 |
-| code_shift_mhz | -123 | -48 | -14 | -91 |
-| settle_shift_mhz | -28 | -33 | -30 | -34 |
-| wake_ns | 2.46 | 3.05 | 3.83 | 1.99 |
-| restart_ns | 2.26 | 2.74 | 3.68 | 1.70 |
-| Power mW | 20.5 | 14.7 | 14.9 | 30.1 |
+| Band | 4 | 3 | 3 | 7 |
+| vtune_code15 V | 0.638 | 0.658 | 0.577 | 0.486 |
+| First code | 3 | 8 | 8 | 1 |
+| vtune_run V | 0.603 | 0.647 | 0.569 | 0.491 |
+| Code | 3 | 8 | 8 | 1 |
+| f_out GHz | 24.096 | 24.095 | 24.098 | 24.108 |
+| pout dBm | 1.91 | -0.34 | -1.76 | 3.52 |
+| vco_amp V | 0.568 | 0.558 | 0.584 | 0.590 |
+| search_ns | 33.3 | 33.3 | 33.3 | 41.3 |
+| startup_ns | 1.24 | 1.12 | 1.41 | 1.03 |
+| Band margin MHz | 483 | 699 | 775 | 727 |
+| shift_first_mhz | -188 | -67 | -40 | 26 |
+| code_shift_mhz | -140 | -49 | -27 | 44 |
+| settle_shift_mhz | -25 | -35 | -32 | -46 |
+| wake_ns | 2.41 | 2.75 | 3.28 | 1.99 |
+| restart_ns | 2.22 | 2.43 | 3.04 | 1.75 |
+| Power mW | 23.2 | 17.2 | 16.6 | 33.8 |
+
+The codes are higher than in runs C3 to C14 (2, 6, 6 and 1). At ss_hot the
+output stage's change alone gave code 8 (run OS13, with the band bank as
+before), which points at the driver's heavier load on the tank through the
+stepped-up T1, not traced further. The band bank's change alone kept band 6
+and code 1 at ff_cold (run RT11), and with both changes ff_cold moved to
+band 7.
 
 vtune_code15 is the tune that the code-15 curve gives, vtune_run the tune of
 the search. code_shift_mhz is the searched code's frequency against the
