@@ -629,6 +629,22 @@ Sign-off within CI's limits (unmet, three attempts)
     threshold bisects nine times), the two-core aim is missed by about 4%,
     and patience stays with the pending row ci_time.
 
+    The output stage and the band bank were then brought within their
+    ratings (T1 1:1.72, a 30 ohm feed, traps at 12, 48 and 72 GHz on the
+    output network, the off drains on a 0.9 V line) and the ratings bench
+    came in. Run C15, a clean clone alone on the 8-core machine of C10, was
+    green in 3579 s, but the sign-off took 20628 s of CPU against C14's
+    13410 s: the chain 8831 s against 5846 s, the model bench 4569 s against
+    3188 s, the core bench 3678 s against 1954 s, quiet 486 s against 246 s,
+    and the ratings bench 315 s. The threshold bench, whose circuit did not
+    change, took 1522 s against 1498 s, so the machine was not slower. The
+    core bench's own runs show the traps taking short steps while the
+    doubler saturates (about 30 s for the collector trap and 10 s for the
+    72 GHz trap at ff_cold, design failures under "Core bench time at
+    ff_cold"); the chain's and the model bench's rise has not been traced.
+    The chain at ff_cold now takes 2531 s of wall, past half of its
+    60-minute time-out, and two cores would need at least 10331 s.
+
 Search output depends on the run's history (open)
     The chain's search at ff_cold, run alone from the deck of run C5 with the
     same options (run R1), gave pout 2.61 dBm and pdc 29.5 mW against 2.22 dBm
