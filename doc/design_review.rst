@@ -248,7 +248,9 @@ built.
        sign-off's CPU fell from about 17580 s (7a0039b) to 13925 s, not to
        the third, and the whole .ci/run on two cores was green but took
        7457 s against CI's 7200 s, so ci_time stays pending with its figures
-       (design failures, "Sign-off within CI's limits")
+       (design failures, "Sign-off within CI's limits"); with the output
+       stage and band bank within their ratings the sign-off took 20628 s
+       of CPU on 8 cores (run C15, green in 3579 s)
    * - R29, R39
      - the band bank's off switches sit at vcc and the tank swing couples
        onto their drains, so an sg13_lv device sees more than 1.5 V at code
@@ -310,5 +312,7 @@ built.
        own row h6_rej at 30 dB or more
      - core bench on the extracted core: h6_rej 33.6, 31.3, 35.7 and 35.1 dB
        at tt, ss_cold, ss_hot and ff_cold (runs OS10, OS9TH), h4_rej 47.5 dB
-       or more, fund_rej_mc 25.65 dB over 30 samples (run OS12), quiet decay
-       33.1 dB or more (runs OS8, OS15)
+       or more, fund_rej_mc 25.65 dB over 30 samples (run OS12), the same
+       figures in CI run C15, where core_stable gave 38.6 dB or more; the
+       sign-off's CPU rose from 13410 s (run C14) to 20628 s (run C15),
+       recorded under R36
