@@ -641,7 +641,11 @@ Sign-off within CI's limits (unmet, three attempts)
     core bench's own runs show the traps taking short steps while the
     doubler saturates (about 30 s for the collector trap and 10 s for the
     72 GHz trap at ff_cold, design failures under "Core bench time at
-    ff_cold"); the chain's and the model bench's rise has not been traced.
+    ff_cold"). The model bench at typical, run alone on the same machine,
+    took 935 s of CPU as built (run TR0) and 642 s on a copy without the
+    collector 48 GHz trap and the 12 and 72 GHz port traps (run TR1), so
+    those traps account for most of its rise; the chain simulates the same
+    output network and was not run without them.
     The chain at ff_cold now takes 2531 s of wall, past half of its
     60-minute time-out, and two cores would need at least 10331 s.
 

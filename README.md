@@ -318,3 +318,4 @@ run simulates the drawn core it says so; every other block is a schematic.
 | OS13, OS14, OS15 | the chain at ss_hot, the model bench at tt, quiet at ss_hot | 1a6a82f | chain pout -1.75 dBm, code 8, 24.098 GHz, 16.5 mW, band margin 755 MHz; pout_err 0.086 dB; quiet 49.1 dB (band bank as before the off-drain line) |
 | OS16 | the core bench at ss_hot on a copy with tests/faults/core_bias_ptat_resistor.patch | 1348864 | pout -27.8 dBm, so the planted fault is still caught |
 | C15 | `.ci/run` on a fresh clone with shared beside it, HOME empty, CI=true, alone on the machine of C10 | ea5dbbd | the output stage and band bank within their ratings: green in 3579 s, SIGNOFF OPEN for kaods (cmp_decision and doubler_vbc_fwd, both pending), SIGNOFF PASS for kaods_core, faults 3 of 3 in 428 s; 20628 s of sign-off CPU (chain 1836 to 2959 s a corner and up to 2531 s of wall, model bench 914 to 1632 s, core 3678 s over 34 runs, ratings 57 to 103 s a corner); the results table above |
+| TR0, TR1 | `signoff sim signoff/kaods.toml model --corner tt --samples 0 -j 1`, alone, as built (TR0) and on a copy without the collector 48 GHz trap and the 12 and 72 GHz port traps (TR1) | dd9eb21 | 935 s and 642 s of CPU: the three traps account for most of the model bench's rise in C15; TR0's pout_err 0.0629 dB equals C15's |
