@@ -41,23 +41,10 @@ L1 a x {l}
 R1 x b {6.2831853*f0*l/q}
 .ends kaods_lout
 
-* L_trap: coil of a 48 GHz series trap, Q 10 at 48.25 GHz
+* L_trap: coil of a series trap, Q 10 at its trap frequency f0 (48.25 GHz unless given)
 .subckt kaods_ltrap a b
 .param l=0.15n q=10 f0=48.25g
 L1 a x {l}
 R1 x b {6.2831853*f0*l/q}
 .ends kaods_ltrap
 
-* L_trap72: coil of a 72 GHz series trap, Q 10 at 72.4 GHz
-.subckt kaods_ltrap72 a b
-.param l=0.2n q=10 f0=72.375g
-L1 a x {l}
-R1 x b {6.2831853*f0*l/q}
-.ends kaods_ltrap72
-
-* L_trap12: coil of a 12 GHz series trap, Q 10 at 12.06 GHz
-.subckt kaods_ltrap12 a b
-.param l=1n q=10 f0=12.0625g
-L1 a x {l}
-R1 x b {6.2831853*f0*l/q}
-.ends kaods_ltrap12

@@ -39,7 +39,7 @@ XCtp ntp gnd cap_cmim w=4.87u l=4.87u
 * 72 GHz port trap
 * Series resonant at 72.4 GHz (0.2 nH, 21 fF plus the 3 fF wire load at its middle node)
 * for the output's third harmonic. At 24 GHz it adds about 27 fF across the port.
-XLt72 rfout nt72 kaods_ltrap72 l=0.2n
+XLt72 rfout nt72 kaods_ltrap l=0.2n f0=72.375g
 XCt72 nt72 gnd cap_cmim w=3.7u l=3.7u
 
 * 12 GHz port trap
@@ -48,7 +48,7 @@ XCt72 nt72 gnd cap_cmim w=3.7u l=3.7u
 * collectors (12 dB more fund_rej on a mismatch sample at 27 dB, 1.08 V and
 * -20 C). At 24 GHz it is about 0.75 nH across the port and cancels part of the
 * other traps' capacitance there.
-XLt12 rfout nt12 kaods_ltrap12 l=1n
+XLt12 rfout nt12 kaods_ltrap l=1n f0=12.0625g
 XCt12 nt12 gnd cap_cmim w=10.62u l=10.62u
 
 * estimated wire loads
