@@ -1,21 +1,14 @@
-import importlib.util
+import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-SCRIPT = Path(__file__).resolve().parents[1] / "benches" / "core_post.py"
-
-
-def load_core_post():
-    spec = importlib.util.spec_from_file_location("core_post", SCRIPT)
-    module = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(module)
-    return module
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "benches"))
+import core_post  # noqa: E402
 
 
 def test_saturation_of_ideal_waveforms():
-    core_post = load_core_post()
     phase = np.linspace(0, 2 * np.pi, 2001)
 
     # doubler: bases in antiphase around 0.6 V, collectors at twice the rate around 1.0 V
@@ -40,7 +33,6 @@ def test_saturation_of_ideal_waveforms():
 
 
 def test_saturation_reads_the_worse_side():
-    core_post = load_core_post()
     flat = np.ones(5)
     nodes = {name: flat.copy() for name in core_post.SATURATION_NODES}
     nodes["xcore.bn"] = np.array([1.0, 1.0, 1.7, 1.0, 1.0])
