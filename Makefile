@@ -8,7 +8,7 @@ CONFIG := signoff/kaods.toml
 DRAWN := signoff/kaods_core.toml
 COSIM_DIR := build/cosim
 
-.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step band-convergence mc crossings phase-noise plots model-records search-table flow wake
+.PHONY: setup build cosim layout layout-png emitter-return sizing test chain chain-corners band-step band-convergence mc crossings phase-noise plots model-records search-table flow wake powerup
 
 setup:
 	$(PYTHON) -m pip install -r requirements.txt
@@ -79,6 +79,12 @@ WAKE_CORNERS ?= ss_hot ss_cold tt ff_cold
 wake: build
 	signoff extract $(CONFIG) kaods_core
 	for corner in $(WAKE_CORNERS); do $(PYTHON) benches/wake.py $$corner || exit 1; done
+
+# the whole circuit from a 1 ns supply ramp with en low at each corner, for
+# the wait before en (a recorded run outside CI, under build/powerup)
+POWERUP_CORNERS ?= tt ss_cold ss_hot ff_cold
+powerup: build
+	for corner in $(POWERUP_CORNERS); do $(PYTHON) benches/powerup.py $$corner || exit 1; done
 
 # the datasheet's plots: the model's records, and the core bench and the chain at typical (runs D1 and D2)
 CORE_RUN ?= D1
