@@ -2,9 +2,9 @@ KAODS datasheet
 ===============
 
 KAODS is the 24 GHz carrier source of a wearable Doppler vital-sign radar on
-IHP SG13G2. It puts about 0 dBm (-1.7 to 2.2 dBm over the corners) into
-50 ohm anywhere in the 24.00 to 24.25 GHz ISM band from one 1.2 V rail
-(1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO drives a limiting npn13G2
+IHP SG13G2. It puts about 2 dBm (-1.8 to 3.5 dBm over the corners after
+the search, run C15) into 50 ohm anywhere in the 24.00 to 24.25 GHz ISM
+band from one 1.2 V rail (1.08 to 1.32 V, -20 to 85 C). A 12 GHz LC VCO drives a limiting npn13G2
 driver, which feeds a balanced push-push doubler through a 1:1.72
 transformer. The doubler's tied collectors sit in a 24 GHz tank with a 48 GHz
 trap, and a band-pass network (a 48 GHz block in its series arm and series
@@ -80,7 +80,7 @@ through the source impedance given.
    * - rfout
      - output
      - KAODS
-     - about 0 dBm, no DC
+     - about 2 dBm, no DC
      - 24 GHz output into a 50 ohm load
    * - iref
      - input
@@ -136,7 +136,9 @@ through the source impedance given.
      - input
      - bench
      - 0 or vcc
-     - a rising edge starts a search (synchronised by one flop)
+     - a rising edge starts a search (synchronised by one flop). It must come
+       at least 0.5 us after vcc and iref reach their levels; a search started
+       sooner can fail (fail set, code 15) and must then be started again
    * - done
      - output
      - kaods_search
@@ -194,6 +196,23 @@ Operating conditions
      - 50
      -
      - ohm
+   * - Wait from vcc and iref at their levels to the rising edge of en
+     - 0.5
+     -
+     -
+     - us
+
+The tail's bias starts slowly, because the 50 uA copy in kaods_tail must
+pull the gates of its PMOS diode and its 640 um mirror down from vcc. After
+a 1 ns ramp of the supply and every input, the VCO's current is within 2% of
+its final value 173 ns later at ff_cold, 188 ns at tt and ss_cold and 202 ns
+at ss_hot, the slowest corner (run PU1, schematic, en held low). The
+0.5 us wait leaves more than twice that. A search started sooner can fail
+(fail set, code 15) and must then be started again: at tt with en 9 ns after
+the ramp, done rises 33.5 ns later with fail set and the tank at 0.14 mV
+(run PU2). At ss_hot with en 249 ns after the ramp, the search keeps code 8
+with fail low and leaves the tank at 0.595 V differential peak, as it does
+from the operating point (runs PU3 and PU5).
 
 KAODS is characterised at four corners: tt (typical devices, 1.2 V, 27 C),
 ss_cold (slow devices, 1.08 V, -20 C, worst-case resistors, capacitors and
@@ -225,147 +244,150 @@ that corner is named.
      -
      - 24.25
      - GHz
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Band margin
      - at the searched code, beyond both band edges
-     - 500 (ff_cold)
-     - 604
-     - 814 (ss_cold)
+     - 483 (tt)
+     - 483
+     - 775 (ss_hot)
      - MHz
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Output power after the search
-     - whole circuit at 24.09 GHz, searched code
-     - -1.72 (ss_hot)
-     - 1.30
-     - 2.22 (ff_cold)
+     - whole circuit at 24.095 to 24.108 GHz, searched code
+     - -1.76 (ss_hot)
+     - 1.91
+     - 3.52 (ff_cold)
      - dBm
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Output power from the core
      - 12.0625 GHz drive of 0.4 and 0.8 V differential, worse of the two
-     - -2.72 (ss_hot)
-     - 0.74
-     - 0.74 (tt)
+     - -4.11 (ss_hot)
+     - 1.40
+     - 2.92 (ff_cold)
      - dBm
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - 12 GHz below the output
      - worse drive
-     - 64.2 (ff_cold)
-     - 70.1
-     - 72.2 (ss_hot)
+     - 77.2 (ss_cold)
+     - 79.6
+     - 80.0 (ff_cold)
      - dB
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - 12 GHz below the output, mismatch
      - 30 samples, tt devices, 1.08 V, -20 C, mean minus 3 sigma
-     - 24.8
+     - 25.7
      -
      -
      - dB
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - 36 GHz below the output
      - worse drive
-     - 69.8 (ff_cold)
-     - 81.9
-     - 81.9 (tt)
+     - 76.0 (ff_cold)
+     - 86.4
+     - 89.2 (ss_hot)
      - dB
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - 48 GHz below the output
      - worse drive
-     - 39.3 (ff_cold)
-     - 47.8
-     - 47.8 (tt)
+     - 47.5 (ss_cold)
+     - 61.2
+     - 61.2 (tt)
      - dB
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - 72 GHz below the output
      - worse drive
-     - 21.7 (ss_cold)
-     - 22.7
-     - 25.8 (ss_hot)
+     - 31.3 (ss_cold)
+     - 33.6
+     - 35.7 (ss_hot)
      - dB
-     - core bench, extracted core, D1 and D3
+     - core bench, extracted core, C15
    * - Doubler collector-emitter peak
-     - worse drive
-     - 1.02 (ss_hot)
-     - 1.24
-     - 1.50 (ff_cold)
+     - core bench, 0.4 and 0.8 V of drive
+     - 1.13 (ss_hot)
+     - 1.36
+     - 1.53 (ff_cold)
      - V
-     - core bench, extracted core, C3
+     - core bench, extracted core, C15
    * - VCO amplitude after the search
      - differential peak
-     - 0.535 (ss_cold)
-     - 0.571
-     - 0.640 (ff_cold)
+     - 0.558 (ss_cold)
+     - 0.568
+     - 0.590 (ff_cold)
      - V
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Searched code
      -
      - 1 (ff_cold)
-     - 2
-     - 6 (ss_cold, ss_hot)
+     - 3
+     - 8 (ss_cold, ss_hot)
      -
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Start-up
      - 1 mV kick to 90% of the final amplitude, searched code
-     - 1.08 (ff_cold)
-     - 1.32
-     - 1.525 (ss_hot)
+     - 1.03 (ff_cold)
+     - 1.24
+     - 1.41 (ss_hot)
      - ns
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Search time
      - en to done, worst outcome
      -
      -
      - 42.0
      - ns
-     - logic in Icarus, C3
+     - logic in Icarus, C15
    * - Search time in the chain
      - en to done, whole circuit
      - 33.3
-     - 41.3
-     - 41.3
+     - 33.3
+     - 41.3 (ff_cold)
      - ns
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Search logic setup and hold slack
-     - 1 GHz, 5% derate, routed; slow Liberty 1.08 V 125 C, fast 1.32 V -40 C
+     - 1 GHz, 5% derate, routed; slow Liberty 1.08 V 125 C, fast 1.32 V -40 C;
+       with dec 0.3 ns after the falling clock edge, which the comparator
+       misses at the slow corners (455.4 ps at ss_cold, run C7), so the dec
+       path is not shown to close there
      - 0.020 (slow)
      -
      - 0.114 (fast)
      - ns
-     - routed logic, FL14
+     - routed logic, C15
    * - Supply power after the search
      - vcc only
-     - 14.7 (ss_cold)
-     - 20.5
-     - 30.1 (ff_cold)
+     - 16.6 (ss_hot)
+     - 23.2
+     - 33.8 (ff_cold)
      - mW
-     - chain, extracted core, C3
+     - chain, extracted core, C15
    * - Tuning range of a band
-     - smallest band, vtune 0.2 to 0.9 V, code 8
-     - 6.01 (ff_cold)
-     - 6.38
-     - 6.59 (ss_cold)
+     - smallest of the bands, vtune 0.2 to 0.9 V, code 15
+     - 6.46 (ff_cold)
+     - 6.77
+     - 6.90 (ss_cold)
      - %
-     - VCO bench, extracted core as load, C3
+     - model bench, whole circuit, extracted core, C15
    * - VCO amplitude at code 15
      - differential peak
      - 0.722 (ss_cold)
-     - 0.957
-     - 1.154 (ff_cold)
+     - 0.895
+     - 1.033 (ff_cold)
      - V
-     - VCO bench, extracted core as load, C3
+     - model bench, whole circuit, extracted core, C15
    * - Largest amplitude step for one code
      -
-     - 5.63 (ff_cold)
-     - 6.01
-     - 7.36 (ss_hot)
+     - 6.00 (tt)
+     - 6.00
+     - 7.05 (ss_hot)
      - %
-     - VCO bench, extracted core as load, C3
+     - model bench, whole circuit, extracted core, C15
    * - Detector trip
      - single-ended tank peak where vdet crosses vrep
      - 234.9 (ss_cold)
      - 240.0
      - 257.8 (ss_hot)
      - mV
-     - detector bench, schematic, C3
+     - detector bench, schematic, C15
    * - Comparator offset
      - sigma of 30 mismatch samples, 1.08 V, -20 C
      -
@@ -382,11 +404,11 @@ that corner is named.
      - comparator bench, schematic, C7
    * - Output power, model against the whole circuit
      - model's prediction against one whole-circuit run
-     - 0.22 (tt)
-     - 0.22
-     - 0.44 (ff_cold)
+     - 0.06 (tt)
+     - 0.06
+     - 0.39 (ss_cold)
      - dB
-     - model, M3
+     - model bench, extracted core, C15
    * - Phase noise at 24 GHz, estimate
      - 1 MHz offset, searched band and code
      - -94.8 (ff_cold)
@@ -399,6 +421,12 @@ The comparator's decision at ss_cold misses its own budget of 300 ps (it still
 decides every case within half a clock cycle), and the search still finds the
 right code there in the chain. The supply current does not yet fall with the
 tail code, because the tail steers its unused units into a dump.
+
+At code 15, which the tail holds from reset until en and after a failed
+search, the VCO swings 1.03 V at ff_cold (run C15), and the doubler's
+collector-emitter voltage reaches the 1.6 V vce_max of the kit's npn13G2
+model (1.61 V, runs PU1 and PU6, schematic); in the first trials of a
+search it exceeds it (1.73 V at the step from code 15 to 8, run PU6).
 
 Output spectrum
 ~~~~~~~~~~~~~~~
@@ -418,7 +446,7 @@ is only 26 dB below the output there, and 22 to 26 dB below it on the core
 bench over the corners, because the band-pass network of these runs trapped
 48 GHz but passed 72 GHz. The output network now has a 72 GHz trap as well,
 and the core bench holds the 72 GHz component 31.3 to 35.7 dB below the
-output over the corners (runs OS10 and OS9TH, extracted core). The plots and
+output over the corners (run C15, extracted core). The plots and
 the figures of runs D1 and D2 are from the circuit before that change.
 
 Tuning
@@ -438,8 +466,8 @@ rather than drawing a line between its ends.
 
 The output power across 24.00 to 24.25 GHz at each corner, predicted by the
 model (run M3) from the doubler's conversion curve and the searched
-amplitude. The model's output power agrees with one whole-circuit run at
-each corner within 0.22 to 0.44 dB.
+amplitude. In that run the model's output power agrees with one
+whole-circuit run at each corner within 0.22 to 0.44 dB.
 
 Search and amplitude
 --------------------
@@ -457,26 +485,26 @@ outcomes (codes 0 to 15, or none) in five decisions. Each decision sets the
 trial code, waits 7 cycles for the tank and the detector to settle, then
 samples dec. The result is the lowest clearing code plus one, saturated at
 15. If no code clears, the code is 15 and fail is set. done rises at most 42
-cycles after en (42.0 ns in Icarus over every outcome, run C3), within the
-required 50 ns. In the chain at the four corners it took 33.3 to
-41.3 ns. The comparator resolves after the falling clock edge, so the logic
-registers its result on the next rising edge and each decision acts on the
-result of the cycle before, which leaves the tank and detector 6.5 ns to
-settle after a code step.
+cycles after en (42.0 ns in Icarus over every outcome, run C15), within the
+required 50 ns. In the chain at the four corners it took 33.3 to 41.3 ns
+(run C15). The comparator resolves after the falling clock edge, so the
+logic registers its result on the next rising edge and each decision acts
+on the result of the cycle before, which leaves the tank and detector
+6.5 ns to settle after a code step.
 
 The logic is 160 cells after synthesis, 62 of them flops. Through the kit's
-stock OpenROAD flow at 1 GHz it routes with no violations, and its worst
-setup or hold slack is 0.020 ns at the slow Liberty corner and 0.114 ns at
-the fast one, each with a 5% derate (run FL14). Its testbench in cocotb
+stock OpenROAD flow at 1 GHz it routes with no violations (run FL14), with
+the slack given under Electrical characteristics. Its testbench in cocotb
 runs the search against the model's amplitudes and detector settling at the
 four corners, with thresholds across the whole amplitude range and the edge
 cases (no code clears, only code 15, code 0, en dropped mid-search), and
 found no failure in 104 searches (run G4).
 
-For example, in the chain at tt (run C3) the amplitude first clears the trip
-at code 1, so the search keeps code 2 and the tank settles at 0.571 V
-differential peak. The model (run M3) puts the first clearing code one
-higher at tt, ss_cold and ss_hot.
+For example, in the chain at tt (run C15) the amplitude first clears the trip
+at code 2, so the search keeps code 3 and the tank settles at 0.568 V
+differential peak. The model's records of run M3, which predate the output
+stage's change, keep the same code at tt and ff_cold and one code lower at
+ss_cold and ss_hot.
 
 Power-down
 ~~~~~~~~~~
@@ -485,8 +513,8 @@ While pd_in is high the tail's leg switches are open and a keep-alive leg
 holds the tail's bias, so the VCO stops. The search keeps its code, so
 duty-cycled operation restarts without a new search. The driver, the doubler
 and their bias stay on. After pd_in falls, the tail current is back within
-2% of its value in 1.99 to 3.83 ns (wake time), and the tank is back at 90%
-of its amplitude in 1.70 to 3.68 ns (restart time, counted from the release).
+2% of its value in 1.99 to 3.28 ns (wake time), and the tank is back at 90%
+of its amplitude in 1.75 to 3.04 ns (restart time, counted from the release).
 The chain applies no kick after release, so the tank regrows from what is
 left of its ring-down.
 
@@ -500,21 +528,22 @@ left of its ring-down.
      - ff_cold
      - Unit
    * - Wake time
-     - 2.46
-     - 3.05
-     - 3.83
+     - 2.41
+     - 2.75
+     - 3.28
      - 1.99
      - ns
    * - Restart time
-     - 2.26
-     - 2.74
-     - 3.68
-     - 1.70
+     - 2.22
+     - 2.43
+     - 3.04
+     - 1.75
      - ns
 
-Both come from the chain with the extracted core, run C3. The design budget
+Both come from the chain with the extracted core, run C15. The design budget
 for the tail's wake is 2 ns, which the chain misses at three corners,
-although the tail on its own settles in 1.14 to 1.69 ns.
+although the tail on its own settles in 1.14 to 1.69 ns (tail step bench,
+schematic, run C15).
 
 Phase noise (estimate)
 ----------------------
@@ -666,21 +695,18 @@ Runs
    * - Run
      - Command
      - Source
-   * - C3
-     - ``.ci/run`` on a clean clone (``make test``, both sign-off configurations at the four corners)
+   * - C15
+     - ``.ci/run`` on a clean clone (``make test``, both sign-off configurations at the four corners), with the output stage and the band bank as they stand
      - schematic blocks, extracted core, and the logic in Icarus
    * - C7
-     - ``.ci/run`` on a clean clone, with the comparator's latch skewed for the fast, hot crossing; every other figure above equals C3's to the digits shown
+     - ``.ci/run`` on a clean clone, with the comparator's latch skewed for the fast, hot crossing, before the output stage's change
      - schematic blocks, extracted core, and the logic in Icarus
    * - D1
-     - ``signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1``
+     - ``signoff sim signoff/kaods.toml core --corner tt --samples 0 --out build/sim/D1 -j 1``, before the output stage's change
      - extracted core
    * - D2
-     - ``signoff sim signoff/kaods.toml chain --corner tt --samples 0 --out build/sim/D2 -j 1`` (every figure equal to C3's)
+     - ``signoff sim signoff/kaods.toml chain --corner tt --samples 0 --out build/sim/D2 -j 1``, before the output stage's change
      - extracted core, rest schematic, logic in Icarus
-   * - D3
-     - ``signoff sim signoff/kaods.toml core --corner ss_cold,ss_hot,ff_cold --samples 0 --out build/sim/D3 -j 1``
-     - extracted core
    * - FL14
      - ``signoff sim signoff/kaods.toml flow --samples 0 -j 1`` (``make flow``)
      - routed logic, slow and fast Liberty
@@ -693,6 +719,15 @@ Runs
    * - P3
      - ``make phase-noise`` with the records of M3 (``--out build/sim/P3``)
      - extracted core, rest schematic, Leeson estimate
+   * - PU1
+     - ``make powerup``: the whole circuit from a 1 ns ramp of the supply and every input, en low, 300 ns at each corner
+     - schematic blocks and core, logic in Icarus
+   * - PU2, PU3
+     - ``python3 benches/powerup.py CORNER --en T`` after the same ramp, en at 10 ns at tt (PU2) and at 250 ns at ss_hot (PU3)
+     - schematic blocks and core, logic in Icarus
+   * - PU5, PU6
+     - ``python3 benches/powerup.py CORNER --from-op --en 10 --stop 60`` at ss_hot (PU5) and ff_cold (PU6), from the operating point
+     - schematic blocks and core, logic in Icarus
    * - D4
      - ``python3 -m kaods.plots doc/model build/sim/D2/spec/chain/tt/chain_search.raw D2 build/sim/D1/spec/core/tt/core.raw D1``
      - the plots, from M3, D1 and D2

@@ -50,10 +50,15 @@ extracted core (with the rest of its circuit as schematic), from the Python
 model fitted to block runs, from the logic in Icarus, or from the routed
 logic. Power counts vcc only; the bench supplies iref = 50 uA, thr_p = 1.12 V
 and thr_n = 0.95 V. Run C15 is the first CI run with the output stage and the
-band bank brought within their ratings (T1 1:1.72, the 30 ohm feed, the 12,
+band bank changed for their ratings (T1 1:1.72, the 30 ohm feed, the 12,
 48 and 72 GHz traps, the off drains on a 0.9 V line), so the rows of the core,
-chain and model benches differ from C9 to C14. Every row still missed is
-listed in `signoff/pending`.
+chain and model benches differ from C9 to C14. The output stage is within its
+collector-emitter rating at the core bench's 0.4 and 0.8 V of drive. At code
+15, which the tail holds from reset until en and after a failed search, the
+doubler's collectors reach the kit's 1.6 V vce_max at ff_cold, and in the
+first trials of a search they exceed it (1.61 V and 1.73 V on the
+schematic core, runs PU1 and PU6, in the datasheet). Every row still missed
+is listed in `signoff/pending`.
 
 | Row | Configuration | Limit | Unit | tt | ss_cold | ss_hot | ff_cold | Source |
 |---|---|---|---|---|---|---|---|---|
@@ -100,6 +105,10 @@ listed in `signoff/pending`.
 | thin_oxide | kaods | <= 1.5 | V | 1.322 | 1.273 | 1.233 | 1.345 | extracted core, rest schematic, C15 |
 | model_code_order | kaods | >= 5 | mV | 26.11 |  |  |  | model fitted to block runs, extracted core, rest schematic, C15 |
 | pout | kaods_core | >= -6 | dBm | 1.403 | -1.557 | -4.111 | 2.919 | extracted, C15 |
+
+flow_slack_slow is timed with dec 0.3 ns after the falling clock edge, which
+the comparator misses at the slow corners (455.4 ps at ss_cold, run C7), so
+the dec path is not shown to close there.
 
 The chain (benches/chain.sp) runs in the order of a radar's calibration. Step
 1 holds the code at 15 and reads every band at vtune 0.2 and 0.9 V, then the
@@ -191,6 +200,7 @@ packages in `requirements.txt` (NumPy, spicelib, pytest, matplotlib, cocotb).
 | `make crossings` | every block's shortest bench at the crossings of the ranges, with doc/crossings.rst's table (run X1) |
 | `make band-step` | the chain's band edges at half their step (a recorded run outside CI) |
 | `make band-convergence` | the edge runs of a finished chain run at typical (EDGE_RUN, by default CI's), alone, at steps of 0.5 to 0.0625 ps |
+| `make powerup` | the whole circuit from a 1 ns ramp of every supply and input with en low, at every corner: when each bias line settles (`benches/powerup.py`, outside CI) |
 | `make wake` | the wake deck at every corner: the chain's circuit at the searched code, power-down and release, wake and restart (`benches/wake.py`, outside CI) |
 | `make sizing` | rewrites the gm/ID and fT tables in `sizing/` |
 | `make model-records MODEL_RUN=Mx` | the model bench at every corner, one at a time, and its records in doc/model/ |
@@ -317,5 +327,12 @@ run simulates the drawn core it says so; every other block is a schematic.
 | OS12 | the core bench's 30 mismatch samples at 1.08 V and -20 C | 1a6a82f | fund_rej_mc 25.65 dB (sigma 8.5 dB), about 95 s of CPU a sample |
 | OS13, OS14, OS15 | the chain at ss_hot, the model bench at tt, quiet at ss_hot | 1a6a82f | chain pout -1.75 dBm, code 8, 24.098 GHz, 16.5 mW, band margin 755 MHz; pout_err 0.086 dB; quiet 49.1 dB (band bank as before the off-drain line) |
 | OS16 | the core bench at ss_hot on a copy with tests/faults/core_bias_ptat_resistor.patch | 1348864 | pout -27.8 dBm, so the planted fault is still caught |
-| C15 | `.ci/run` on a fresh clone with shared beside it, HOME empty, CI=true, alone on the machine of C10 | ea5dbbd | the output stage and band bank within their ratings: green in 3579 s, SIGNOFF OPEN for kaods (cmp_decision and doubler_vbc_fwd, both pending), SIGNOFF PASS for kaods_core, faults 3 of 3 in 428 s; 20628 s of sign-off CPU (chain 1836 to 2959 s a corner and up to 2531 s of wall, model bench 914 to 1632 s, core 3678 s over 34 runs, ratings 57 to 103 s a corner); the results table above |
+| C15 | `.ci/run` on a fresh clone with shared beside it, HOME empty, CI=true, alone on the machine of C10 | ea5dbbd | the output stage and band bank changed for their ratings: green in 3579 s, SIGNOFF OPEN for kaods (cmp_decision and doubler_vbc_fwd, both pending), SIGNOFF PASS for kaods_core, faults 3 of 3 in 428 s; 20628 s of sign-off CPU (chain 1836 to 2959 s a corner and up to 2531 s of wall, model bench 914 to 1632 s, core 3678 s over 34 runs, ratings 57 to 103 s a corner); the results table above |
 | TR0, TR1 | `signoff sim signoff/kaods.toml model --corner tt --samples 0 -j 1`, alone, as built (TR0) and on a copy without the collector 48 GHz trap and the 12 and 72 GHz port traps (TR1) | dd9eb21 | 935 s and 642 s of CPU: the three traps account for most of the model bench's rise in C15; TR0's pout_err 0.0629 dB equals C15's |
+| PN1 | `python3 benches/powerup.py CORNER` with a transient noise source (`trnoise(1.2u 10p 0 0)`) across the tank, idle at every corner and with en at 250 ns at ss_hot and ff_cold, schematic and extracted core | 0ca98e7 and the deck's first cut | stopped with a vanishing time step at tt (212 ns, VCO pair) and at ff_cold (84 to 135 ns, doubler); at tt with en 9 ns after the ramp the search failed (code 15, fail set), and at ss_hot from the operating point it kept code 8; the runs at ss_cold and ss_hot were stopped unfinished |
+| PU1 | `python3 benches/powerup.py CORNER`, the command of `make powerup`, for the four corners side by side (en low, 300 ns), schematic | 10f55f3 | the VCO's current within 2% of its final value 188.3, 187.7, 202.4 and 173.2 ns after the 1 ns ramp at tt, ss_cold, ss_hot and ff_cold; the tail's PMOS diode gate (pb) within 5 mV 156.0, 156.5, 173.3 and 140.6 ns after it; at code 15 the tank at 0.934, 0.724, 0.766 and 1.050 V differential peak and the doubler's collectors at 1.373, 1.216, 1.130 and 1.609 V over the last 20 ns; 4083 to 5374 s of CPU a corner, and 8516 s at ff_cold, which ran beside CI run C17 |
+| PU2 | `python3 benches/powerup.py tt --en 10 --stop 60`, schematic | 10f55f3 | en 9 ns after the ramp: done 33.5 ns after en with fail set and code 15, the tank at 0.14 mV |
+| PU3 | `python3 benches/powerup.py ss_hot --en 250`, schematic | 10f55f3 | en 249 ns after the ramp: code 8, fail low, done 33.5 ns after en, the tank at 0.595 V differential peak |
+| PU4 | `python3 benches/powerup.py ff_cold --en 250`, schematic | 10f55f3 | stopped unfinished at 234 ns, before en, to leave its core to PU1 at ff_cold while CI run C17 ran |
+| PU5, PU6 | `python3 benches/powerup.py CORNER --from-op --en 10 --stop 60` at ss_hot (PU5) and ff_cold (PU6), schematic | 10f55f3 | from the operating point: code 8 and 1, fail low, the tank at 0.595 and 0.598 V after the search; at ff_cold, code 15 held until en: the tank at 1.05 V differential peak and the doubler's collectors at 1.611 V from 4 to 10 ns (1.698 V while the tank starts); in the search 1.728 V at the trial of code 8, 1.610 V at code 4, 1.543 V at code 2 and 1.47 V once code 1 is kept |
+| C17 | `.ci/run` on a fresh clone with shared beside it, HOME empty, CI=true, on an 8-core machine of the project's kind beside the power-up runs PU1 at ff_cold and PU4 | 10f55f3 | green in 4410 s; the results table made from its values.csv is identical to C15's; SIGNOFF OPEN for kaods (cmp_decision and doubler_vbc_fwd, both pending), SIGNOFF PASS for kaods_core, faults 3 of 3 in 468 s; 24830 s of sign-off CPU on a machine loaded past its 8 cores, so its times do not stand for a quiet machine |
