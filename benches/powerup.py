@@ -6,7 +6,6 @@ import os
 import re
 import resource
 import sys
-import tomllib
 from pathlib import Path
 
 import numpy as np
@@ -63,14 +62,10 @@ def ramped(wave_level):
 
 def sources(band, tune, vdd, en_at, from_op=False):
     level = chain.held if from_op else ramped
-    waves = {"vtune": level(tune), "vpd": chain.held(0.0),
-             "vrst": [(0.0, 0.0), (RESET_AT, 0.0), (RESET_AT + chain.EDGE, vdd), (1.0, vdd)]}
+    waves = {"vtune": level(tune), "vpd": chain.held(0.0), "vrst": chain.step_wave([vdd], [RESET_AT], 0.0),
+             "ven": chain.held(0.0) if en_at is None else chain.step_wave([vdd], [en_at], 0.0)}
     for bit, bit_level in enumerate(chain.band_bits(band)):
         waves[f"vb{bit}"] = level(vdd * bit_level)
-    if en_at is None:
-        waves["ven"] = chain.held(0.0)
-    else:
-        waves["ven"] = [(0.0, 0.0), (en_at, 0.0), (en_at + chain.EDGE, vdd), (1.0, vdd)]
     return waves
 
 
@@ -86,16 +81,14 @@ def ramp_circuit(env, from_op=False):
     text = model_bench.expand((ROOT / "benches/chain.sp").read_text(), env)
     circuit = "\n".join(chain_steps.circuit_lines(text))
     ramp = f"{RAMP:.6g}"
-    edits = [(r"^(Vsup vsup 0) \{vdd\}$", rf"\1 pwl(0 0 {ramp} {{vdd}})"),
+    seed = (r"^Ikick tp tn .*$", f"Bseed tp tn i = {seed_expression()}")
+    ramps = [(r"^(Vsup vsup 0) \{vdd\}$", rf"\1 pwl(0 0 {ramp} {{vdd}})"),
              (r"^(Vref vref 0) \{vdd\}$", rf"\1 pwl(0 0 {ramp} {{vdd}})"),
              (r"^(Iref vref iref) 50u$", rf"\1 pwl(0 0 {ramp} 50u)"),
              (r"^(Vthp thp_src 0) \{thr_n\+thr_peak\}$", rf"\1 pwl(0 0 {ramp} {{thr_n+thr_peak}})"),
              (r"^(Vthn thn_src 0) \{thr_n\}$", rf"\1 pwl(0 0 {ramp} {{thr_n}})"),
-             (r"^(Bclk clk_src 0 v = .*)$", rf"\1*min(time/{ramp},1)"),
-             (r"^Ikick tp tn .*$", f"Bseed tp tn i = {seed_expression()}")]
-    if from_op:
-        edits = edits[-1:]
-    for pattern, replacement in edits:
+             (r"^(Bclk clk_src 0 v = .*)$", rf"\1*min(time/{ramp},1)")]
+    for pattern, replacement in ([seed] if from_op else ramps + [seed]):
         circuit, count = re.subn(pattern, replacement, circuit, flags=re.M)
         if count != 1:
             raise PowerupError(f"the chain deck has no line matching {pattern}")
@@ -109,22 +102,17 @@ def control(waves, stop, from_op=False, step=STEP):
     return model_bench.halted(lines, stop)
 
 
-def running_mean(t, v, span, at):
-    cumulative = np.concatenate(([0.0], np.cumsum(np.diff(t) * (v[1:] + v[:-1]) / 2)))
-    return (np.interp(at, t, cumulative) - np.interp(at - span, t, cumulative)) / span
-
-
 def settle_time(t, v, tolerance, relative=False):
     """Last time the running mean lies outside the tolerance of the final
     mean, and how far the mean moved over the last DRIFT_SPAN."""
     stop = t[-1]
-    final = running_mean(t, v, FINAL_SPAN, stop)
-    drift = final - running_mean(t, v, FINAL_SPAN, stop - DRIFT_SPAN)
+    final = chain.cycle_average(t, v, FINAL_SPAN, stop)
+    drift = final - chain.cycle_average(t, v, FINAL_SPAN, stop - DRIFT_SPAN)
     band = tolerance * abs(final) if relative else tolerance
     if abs(drift) > band / 2:
         raise PowerupError(f"still moving by {drift:.3g} over the last {DRIFT_SPAN / NS:.0f} ns")
     grid = np.arange(MEAN_SPAN, stop, 10e-12)
-    outside = np.where(np.abs(running_mean(t, v, MEAN_SPAN, grid) - final) > band)[0]
+    outside = np.where(np.abs(chain.cycle_average(t, v, MEAN_SPAN, grid) - final) > band)[0]
     return (float(grid[outside[-1]]) if len(outside) else 0.0), float(final), float(drift)
 
 
@@ -179,9 +167,7 @@ def main():
     tune = tune if args.vtune is None else args.vtune
     if band is None or tune is None:
         raise PowerupError(f"no band and vtune for {args.corner}: give --band and --vtune")
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
-    if not (kit / wake.MODELS).is_dir():
-        raise PowerupError(f"no kit models under {kit}; is PDK_ROOT set?")
+    kit = wake.kit_path()
     vdd = float(corner["vdd"])
     en_at = None if args.en is None else args.en * NS
     stop = args.stop * NS
@@ -193,12 +179,7 @@ def main():
     for stale in (f"{RUN}.raw", f"{RUN}.json"):
         (folder / stale).unlink(missing_ok=True)
     (folder / "header.spice").write_text(wake.header(corner, kit))
-    if args.extracted:
-        cells = wake.netlist(ROOT)
-    else:
-        library = tomllib.loads(wake.CONFIG.read_text())["library"]
-        cells = "\n".join((ROOT / library["schematic"].format(cell=cell)).read_text() for cell in library["cells"])
-    (folder / "cells.spice").write_text(cells)
+    (folder / "cells.spice").write_text(wake.netlist(ROOT, extracted=args.extracted))
     env = {"SIGNOFF_DIR": str(folder), "SIGNOFF_HEADER": str(folder / "header.spice"),
            "SIGNOFF_NETLIST": str(folder / "cells.spice"), "SIGNOFF_VDD": str(vdd), "PDK_ROOT": os.environ["PDK_ROOT"]}
     model_bench.spiceinit(env)

@@ -54,6 +54,13 @@ def corner_settings(name):
     return corners[name]
 
 
+def kit_path():
+    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
+    if not (kit / MODELS).is_dir():
+        raise WakeError(f"no kit models under {kit}; is PDK_ROOT set?")
+    return kit
+
+
 def header(corner, kit):
     """Models, options, temperature and supply for one corner, as the sign-off runs write them."""
     process = corner["process"]
@@ -84,13 +91,13 @@ def trial_cells(patch, folder):
     return copy
 
 
-def netlist(base):
-    """Every cell of the configuration: the drawn ones as extracted, the rest as
-    schematics under `base`."""
+def netlist(base, extracted=True):
+    """Every cell of the configuration: the drawn ones as extracted (or, with
+    extracted false, as schematics too), the rest as schematics under `base`."""
     with open(CONFIG, "rb") as handle:
         config = tomllib.load(handle)
     library = config["library"]
-    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")} if extracted else set()
     parts = []
     for cell in library["cells"]:
         if cell in drawn:
@@ -175,9 +182,7 @@ def main():
     args = parser.parse_args()
 
     corner = corner_settings(args.corner)
-    kit = Path(os.environ.get("PDK_ROOT", "")) / "ihp-sg13g2"
-    if not (kit / MODELS).is_dir():
-        raise WakeError(f"no kit models under {kit}; is PDK_ROOT set?")
+    kit = kit_path()
     band, tune = chain_point(args.corner)
     band = band if args.band is None else args.band
     tune = tune if args.vtune is None else args.vtune
